@@ -1,0 +1,36 @@
+* KHOLDO load step from 0.1 to 5 mA with 1 us edges
+.include $ROOT/spice/kholdo_core.spice
+.include $ROOT/spice/kholdo.spice
+
+.param step_start=20u step_end=60u
+
+xdut vin 0 vout tap tap vref atest dvdd en pass_on atest_on power_down kholdo
+
+* SUPPLIES AND REFERENCE
+vsupply vin_source 0 {vdd}
+rsupply vin_source vin 1
+vdigital dvdd 0 {dvdd}
+vreference vref_source 0 0.6
+rreference vref_source vref 1k noisy=0
+
+* CONTROLS, REGISTER IN RESET
+ven en_source 0 {dvdd}
+ren en_source en 1k
+rpass pass_on 0 1k
+ratest_on atest_on 0 1k
+rdown power_down 0 1k
+rmeter atest 0 100meg
+
+* LOAD
+xload vout 0 cap_cmim w=81.6u l=81.6u m=10
+iload vout 0 pwl(0 0.1m {step_start} 0.1m {step_start+1u} 5m {step_end} 5m {step_end+1u} 0.1m {step_end+40u} 0.1m)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+tran 5n 100u 0 20n
+wrdata vout.txt v(vout)
+.endc
+.end

@@ -1,0 +1,51 @@
+* KHOLDO loop gain by Tian's probe in the tap to fb tie, and the closed-loop output impedance
+.include $ROOT/spice/kholdo_core.spice
+.include $ROOT/spice/kholdo.spice
+
+.param iload=5m
+.param load_capacitance=100p
+
+xdut vin 0 vout tap fb vref atest dvdd en pass_on atest_on power_down kholdo
+
+* SUPPLIES AND REFERENCE
+vsupply vin_source 0 {vdd}
+rsupply vin_source vin 1
+vdigital dvdd 0 {dvdd}
+vreference vref_source 0 0.6
+rreference vref_source vref 1k noisy=0
+
+* CONTROLS, REGISTER IN RESET
+ven en_source 0 {dvdd}
+ren en_source en 1k
+rpass pass_on 0 1k
+ratest_on atest_on 0 1k
+rdown power_down 0 1k
+rmeter atest 0 100meg
+
+* LOAD
+xload vout 0 cap_cmim w=81.6u l=81.6u m=10
+iload vout 0 {iload}
+
+* PROBE
+vprobe fb tap dc 0 ac 1
+iprobe 0 tap dc 0 ac 0
+idrive 0 vout dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 40 10 1g
+wrdata loop_voltage.txt v(tap)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10 1g
+let probe_current = -i(vprobe)
+wrdata loop_current.txt probe_current
+alter iprobe acmag=0
+alter idrive acmag=1
+ac dec 40 10 1g
+wrdata output_impedance.txt v(vout)
+.endc
+.end

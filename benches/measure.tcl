@@ -1,0 +1,347 @@
+# Figures of the KHOLDO benches, measured from the tables that the decks write with wrdata
+
+namespace eval measure {
+    namespace export *
+}
+
+# TABLES
+
+# Reads a wrdata table (wr_singlescale, wr_vecnames) with an exact number of columns.
+proc measure::read_table {path columns} {
+    if {![file readable $path]} {
+        error "measure: no table $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set header 1
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {$header} {
+            set header 0
+            if {![regexp {^[-+]?[0-9.]} $line]} continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            error "measure: $path: expected $columns columns, found [llength $fields] in \"$line\""
+        }
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "measure: $path: not a number \"$field\""
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < 2} {
+        error "measure: $path: fewer than two rows"
+    }
+    set previous -Inf
+    foreach row $rows {
+        set x [lindex $row 0]
+        if {$x <= $previous} {
+            error "measure: $path: the first column does not increase at $x"
+        }
+        set previous $x
+    }
+    return $rows
+}
+
+# COMPLEX ARITHMETIC
+# A complex number is a list {re im}.
+
+proc measure::cadd {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc measure::csub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0.0} {
+        error "measure: division by zero"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]
+}
+
+proc measure::cabs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+proc measure::carg {a} {
+    expr {atan2([lindex $a 1], [lindex $a 0])}
+}
+
+# LOOP GAIN
+
+# Tian's two-run probe: run 1 drives the series source (1 V), run 2 the shunt current (1 A) into the
+# driving side. vx is the driving-side voltage of run 1, ip the probe current towards the input in run 2.
+proc measure::tian {vx ip} {
+    set one {1.0 0.0}
+    set two {2.0 0.0}
+    set tv [cdiv [cmul {-1.0 0.0} $vx] [cadd $vx $one]]
+    set ti [cdiv [csub $one $ip] $ip]
+    cdiv [csub [cmul $tv $ti] $one] [cadd [cadd $tv $ti] $two]
+}
+
+# Loop gain from the two probe tables: a list of {frequency {re im}}.
+proc measure::loop_gain {voltage_table current_table} {
+    if {[llength $voltage_table] != [llength $current_table]} {
+        error "measure: the probe runs have different frequency lists"
+    }
+    set gain {}
+    foreach vrow $voltage_table irow $current_table {
+        lassign $vrow frequency vre vim
+        if {abs([lindex $irow 0] - $frequency) > 1e-9 * $frequency} {
+            error "measure: the probe runs differ in frequency at $frequency"
+        }
+        lappend gain [list $frequency [tian [list $vre $vim] [lrange $irow 1 2]]]
+    }
+    return $gain
+}
+
+# Unity-gain frequency and phase margin of a loop gain that is positive at its first frequency.
+# The phase is unwrapped from there; the first fall of |T| through one is the crossover.
+proc measure::margins {gain} {
+    set pi [expr {acos(-1.0)}]
+    set first [lindex $gain 0 1]
+    set phase0 [carg $first]
+    if {abs($phase0) > $pi / 2} {
+        error "measure: loop gain is not positive at the first frequency (phase [expr {$phase0 * 180 / $pi}] degrees)"
+    }
+    if {[cabs $first] <= 1.0} {
+        error "measure: loop gain is below one at the first frequency"
+    }
+    set previous_phase $phase0
+    set unwrapped {}
+    foreach point $gain {
+        lassign $point frequency value
+        set phase [carg $value]
+        while {$phase - $previous_phase > $pi} { set phase [expr {$phase - 2 * $pi}] }
+        while {$phase - $previous_phase < -$pi} { set phase [expr {$phase + 2 * $pi}] }
+        set previous_phase $phase
+        lappend unwrapped [list $frequency [expr {log10([cabs $value])}] [expr {$phase * 180 / $pi}]]
+    }
+    set result {}
+    set previous {}
+    foreach point $unwrapped {
+        if {$previous ne {}} {
+            lassign $previous f0 m0 p0
+            lassign $point f1 m1 p1
+            if {$m0 > 0.0 && $m1 <= 0.0} {
+                set share [expr {$m0 / ($m0 - $m1)}]
+                set ugf [expr {10 ** (log10($f0) + $share * (log10($f1) - log10($f0)))}]
+                set phase [expr {$p0 + $share * ($p1 - $p0)}]
+                dict set result ugf_hz $ugf
+                dict set result phase_margin_deg [expr {180.0 + $phase}]
+                break
+            }
+        }
+        set previous $point
+    }
+    if {![dict exists $result ugf_hz]} {
+        error "measure: loop gain never falls through one"
+    }
+    dict set result dc_gain_db [expr {20.0 * [lindex $unwrapped 0 1]}]
+    return $result
+}
+
+# Largest |Z| 2 pi f C between two frequencies, for a table of {frequency re im} of the output
+# voltage with a 1 A drive.
+proc measure::peaking {table capacitance from to} {
+    set pi [expr {acos(-1.0)}]
+    set peak {}
+    foreach row $table {
+        lassign $row frequency re im
+        if {$frequency < $from || $frequency > $to} continue
+        set value [expr {hypot($re, $im) * 2 * $pi * $frequency * $capacitance}]
+        if {$peak eq {} || $value > $peak} { set peak $value }
+    }
+    if {$peak eq {}} {
+        error "measure: no frequency between $from and $to"
+    }
+    return $peak
+}
+
+# Magnitude in dB of a {frequency re im} table at one frequency, interpolated on log frequency.
+proc measure::db_at {table frequency} {
+    set previous {}
+    foreach row $table {
+        lassign $row f re im
+        set level [expr {20.0 * log10(hypot($re, $im))}]
+        if {$f == $frequency} { return $level }
+        if {$previous ne {} && $f > $frequency} {
+            lassign $previous f0 l0
+            set share [expr {(log10($frequency) - log10($f0)) / (log10($f) - log10($f0))}]
+            return [expr {$l0 + $share * ($level - $l0)}]
+        }
+        set previous [list $f $level]
+    }
+    error "measure: $frequency Hz lies outside the table"
+}
+
+# WAVEFORMS
+# A waveform is a table of {time value}.
+
+proc measure::value_at {table time} {
+    set previous {}
+    foreach row $table {
+        lassign $row t v
+        if {$t == $time} { return $v }
+        if {$previous ne {} && $t > $time} {
+            lassign $previous t0 v0
+            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous [list $t $v]
+    }
+    error "measure: $time s lies outside the waveform"
+}
+
+proc measure::window {table from to} {
+    set first [lindex $table 0 0]
+    set last [lindex $table end 0]
+    if {$from < $first || $to > $last || $from >= $to} {
+        error "measure: window $from to $to s is not inside the waveform ($first to $last s)"
+    }
+    set points {}
+    foreach row $table {
+        lassign $row t v
+        if {$t >= $from && $t <= $to} { lappend points [list $t $v] }
+    }
+    if {[llength $points] < 2} {
+        error "measure: fewer than two points between $from and $to s"
+    }
+    return $points
+}
+
+proc measure::minimum {table from to} {
+    set low {}
+    foreach point [window $table $from $to] {
+        set v [lindex $point 1]
+        if {$low eq {} || $v < $low} { set low $v }
+    }
+    return $low
+}
+
+proc measure::maximum {table from to} {
+    set high {}
+    foreach point [window $table $from $to] {
+        set v [lindex $point 1]
+        if {$high eq {} || $v > $high} { set high $v }
+    }
+    return $high
+}
+
+# Time average by the trapezoid rule, since the simulator's steps are uneven.
+proc measure::average {table from to} {
+    set points [window $table $from $to]
+    set area 0.0
+    set previous {}
+    foreach point $points {
+        if {$previous ne {}} {
+            lassign $previous t0 v0
+            lassign $point t1 v1
+            set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        }
+        set previous $point
+    }
+    expr {$area / ([lindex $points end 0] - [lindex $points 0 0])}
+}
+
+# Time from start until the waveform last leaves a band of tolerance (a share) around its final
+# value. The final value is the average of the last stretch of the record, which must lie within
+# accuracy (a share) of the target and be flat within tolerance / 4, otherwise the output came to
+# rest at the wrong level or never came to rest, and the figure is refused.
+proc measure::settling {table start target accuracy tolerance flat_window} {
+    set end [lindex $table end 0]
+    set final [average $table [expr {$end - $flat_window}] $end]
+    if {abs($final - $target) > $accuracy * abs($target)} {
+        error "measure: the output rests at $final, not within [expr {100 * $accuracy}]% of $target"
+    }
+    set spread [expr {[maximum $table [expr {$end - $flat_window}] $end] - [minimum $table [expr {$end - $flat_window}] $end]}]
+    if {$spread > 0.25 * $tolerance * abs($final)} {
+        error "measure: the output moves by $spread over the last $flat_window s"
+    }
+    set band [expr {$tolerance * abs($final)}]
+    set last_out {}
+    set previous {}
+    foreach row $table {
+        lassign $row t v
+        if {$t < $start} { set previous $row; continue }
+        if {abs($v - $final) > $band} {
+            set last_out $t
+        }
+        set previous $row
+    }
+    if {$last_out eq {}} {
+        return 0.0
+    }
+    expr {$last_out - $start}
+}
+
+# Root mean square over a band from a spectral density table of {frequency density}, trapezoids
+# on the power density.
+proc measure::integrated_noise {table from to} {
+    set power 0.0
+    set previous {}
+    set covered 0
+    foreach row $table {
+        lassign $row f density
+        if {$f < $from || $f > $to} { set previous {}; continue }
+        if {$previous ne {}} {
+            lassign $previous f0 d0
+            set power [expr {$power + 0.5 * ($d0 * $d0 + $density * $density) * ($f - $f0)}]
+        }
+        set previous [list $f $density]
+        incr covered
+    }
+    if {$covered < 2 || [lindex $table 0 0] > $from * 1.000001 || [lindex $table end 0] < $to * 0.999999} {
+        error "measure: the spectrum does not cover $from to $to Hz"
+    }
+    expr {sqrt($power)}
+}
+
+# DECK PARAMETERS
+
+# A bench's times and levels are read from the .param lines of the deck that ran, so the deck
+# stays their one source.
+proc measure::deck_param {deck name} {
+    if {![file readable $deck]} {
+        error "measure: no deck $deck"
+    }
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    set value {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> assignments]} continue
+        foreach {-> key raw} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $assignments] {
+            if {$key eq $name} { set value $raw }
+        }
+    }
+    if {$value eq {}} {
+        error "measure: $deck sets no .param $name"
+    }
+    spice_number $value
+}
+
+proc measure::spice_number {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*$} $text -> mantissa suffix]} {
+        error "measure: not a number \"$text\""
+    }
+    if {$suffix eq ""} { return [expr {double($mantissa)}] }
+    expr {$mantissa * [dict get $scale [string tolower $suffix]]}
+}

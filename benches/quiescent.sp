@@ -1,0 +1,36 @@
+* KHOLDO quiescent input current with no load, from a transient
+.include $ROOT/spice/kholdo_core.spice
+.include $ROOT/spice/kholdo.spice
+
+.param average_from=20u
+
+xdut vin 0 vout tap tap vref atest dvdd en pass_on atest_on power_down kholdo
+
+* SUPPLIES AND REFERENCE
+vsupply vin_source 0 {vdd}
+rsupply vin_source vin 1
+vdigital dvdd 0 {dvdd}
+vreference vref_source 0 0.6
+rreference vref_source vref 1k noisy=0
+
+* CONTROLS, REGISTER IN RESET
+ven en_source 0 {dvdd}
+ren en_source en 1k
+rpass pass_on 0 1k
+ratest_on atest_on 0 1k
+rdown power_down 0 1k
+rmeter atest 0 100meg
+
+* LOAD
+xload vout 0 cap_cmim w=81.6u l=81.6u m=10
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+tran 10n 40u 0 50n
+let vin_current = -i(vsupply)
+wrdata vin_current.txt vin_current
+.endc
+.end

@@ -1,0 +1,28 @@
+* kholdo: whole analog part of the regulator
+
+.subckt kholdo vin vss vout tap fb vref atest dvdd en pass_on atest_on power_down
+
+* LEVEL SHIFTERS
+xshift_en en dvdd vin vss en_h en_hb kholdo_level_shifter
+xshift_pass pass_on dvdd vin vss pass_on_h pass_on_hb kholdo_level_shifter
+xshift_atest atest_on dvdd vin vss atest_on_h atest_on_hb kholdo_level_shifter
+xshift_down power_down dvdd vin vss power_down_h power_down_hb kholdo_level_shifter
+
+* MODE LOGIC AND SWITCHES
+xmode en_h pass_on_h atest_on_h power_down_h vin vss off off_b pass v1_low tsel tsel_b kholdo_mode_logic
+xswitches v1 v2 vin vss atest v1_low pass off_b tsel tsel_b kholdo_test_switches
+
+* REGULATOR
+xbias vin vss off off_b pbias nbias kholdo_bias
+xcore vin vss pbias nbias vref fb v1 v2 vout kholdo_core
+xpass vin v2 vout kholdo_pass
+xdivider vout tap vss kholdo_divider
+
+* ESTIMATED WIRE LOADS
+* Nets between the core and the blocks around it; the core's own nets are loaded inside it.
+cwire_pbias pbias vss 20f
+cwire_nbias nbias vss 20f
+cwire_v2 v2 vss 40f
+cwire_vout vout vss 100f
+cwire_tap tap vss 10f
+.ends
