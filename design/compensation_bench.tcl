@@ -1,0 +1,324 @@
+# Compensation bench: small-signal values of the transistors at 0, 0.1 and 5 mA, the pole-zero
+# model on them, and the model against the loop bench's .ac on the same tap to fb tie
+
+set root [pwd]
+source [file join $root design compensation.tcl]
+source [file join $root benches measure.tcl]
+
+namespace eval bench {
+    variable loads {0 1e-4 5e-3}
+    variable low_hz 10.0
+    variable high_hz 100e3
+}
+
+# FILES AND SIMULATOR
+
+proc bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "compensation bench: $name is not set"
+    }
+    return $::env($name)
+}
+
+proc bench::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc bench::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ngspice looks for .spiceinit in the folder it runs in; the kit's compact models are loaded there.
+proc bench::spiceinit {dir} {
+    set osdi [file join [env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set text "set num_threads=1\nset ng_nomodcheck\n"
+    foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
+        append text "osdi [file join $osdi $model]\n"
+    }
+    write [file join $dir .spiceinit] $text
+}
+
+proc bench::ngspice {dir name deck} {
+    set path [file join $dir $name.sp]
+    write $path $deck
+    set log [file join $dir $name.log]
+    if {[catch {exec sh -c "cd '$dir' && ngspice -b '$path' > '$log' 2>&1"} message]} {
+        error "compensation bench: ngspice failed on $name: $message (see $log)"
+    }
+    set text [slurp $log]
+    if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $text line]} {
+        error "compensation bench: $name: $line"
+    }
+    return $text
+}
+
+proc bench::prologue {title} {
+    set text "* $title\n"
+    append text ".include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
+    append text ".include $::root/spice/kholdo_core.spice\n"
+    return $text
+}
+
+# SURROUNDINGS OF THE REGULATOR
+# The same sources and load as the loop bench.
+proc bench::surroundings {load} {
+    return "
+vsupply vin_source 0 {vdd}
+rsupply vin_source vin 1
+vdigital dvdd 0 {dvdd}
+vreference vref_source 0 0.6
+rreference vref_source vref 1k noisy=0
+ven en_source 0 {dvdd}
+ren en_source en 1k
+rpass pass_on 0 1k
+ratest_on atest_on 0 1k
+rdown power_down 0 1k
+rmeter atest 0 100meg
+xload vout 0 cap_cmim w=81.6u l=81.6u m=10
+iload vout 0 $load
+"
+}
+
+# Copies of kholdo and kholdo_core without the compensation network, with v1 and v2 brought out,
+# so that every node of the model can be held and probed. They follow the hand-written levels.
+proc bench::open_levels {} {
+    set core [slurp [file join $::root spice kholdo_core.spice]]
+    set top [slurp [file join $::root spice kholdo.spice]]
+    if {![regsub -line {^xcompensation .*$} $core {} core]} {
+        error "compensation bench: kholdo_core has no xcompensation instance"
+    }
+    if {![regsub -line {^\.subckt kholdo_core } $core {.subckt kholdo_core_open } core]} {
+        error "compensation bench: no kholdo_core subcircuit"
+    }
+    if {![regsub -line {^(\.subckt kholdo )(.*)$} $top {.subckt kholdo_open \2 v1 v2} top]} {
+        error "compensation bench: no kholdo subcircuit"
+    }
+    if {![regsub -line {^(xcore .*) kholdo_core$} $top {\1 kholdo_core_open} top]} {
+        error "compensation bench: kholdo has no xcore instance"
+    }
+    return "$core\n$top\n"
+}
+
+# OPERATING POINT
+
+proc bench::operating_point {dir load} {
+    set deck [prologue "operating point at $load A"]
+    append deck ".include $::root/spice/kholdo.spice\n"
+    append deck "xdut vin 0 vout tap tap vref atest dvdd en pass_on atest_on power_down kholdo\n"
+    append deck [surroundings $load]
+    append deck ".control\nop\n"
+    foreach {name node} {v1 xdut.v1 v2 xdut.v2 vout vout tap tap} {
+        append deck "let node_$name = v($node)\necho \"node $name \$&node_$name\"\n"
+    }
+    append deck ".endc\n.end\n"
+    set log [ngspice $dir op_$load $deck]
+    set nodes {}
+    foreach {-> name value} [regexp -all -inline -line {^node (\w+) (\S+)$} $log] {
+        dict set nodes $name [measure::spice_number $value]
+    }
+    foreach name {v1 v2 vout tap} {
+        if {![dict exists $nodes $name]} {
+            error "compensation bench: the operating point gave no $name"
+        }
+    }
+    return $nodes
+}
+
+# ADMITTANCES
+# v1, v2, vout and fb are held at their operating points by sources, each driven in turn. The
+# current drawn from source k with source j driven is Y(k,j). tap is left to the divider, and a
+# sixth run drives 1 A into it for the divider's source resistance.
+
+proc bench::admittances {dir load nodes} {
+    variable low_hz
+    variable high_hz
+    set ports {v1 v2 vout fb}
+    set deck [prologue "admittances at $load A"]
+    append deck [open_levels]
+    append deck "xdut vin 0 vout tap fb vref atest dvdd en pass_on atest_on power_down v1 v2 kholdo_open\n"
+    append deck [surroundings $load]
+    foreach port $ports {
+        set level [dict get $nodes [expr {$port eq "fb" ? "tap" : $port}]]
+        append deck "vhold_$port $port 0 dc $level ac 0\n"
+    }
+    append deck "itap 0 tap dc 0 ac 0\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nop\n"
+    foreach drive [concat $ports tap] {
+        foreach port $ports {
+            append deck "alter vhold_$port acmag=[expr {$port eq $drive}]\n"
+        }
+        append deck "alter itap acmag=[expr {$drive eq "tap"}]\n"
+        append deck "ac dec 1 $low_hz $high_hz\n"
+        set vectors {}
+        foreach port $ports {
+            append deck "let drawn_$port = i(vhold_$port)\n"
+            lappend vectors drawn_$port
+        }
+        lappend vectors v(tap)
+        append deck "wrdata drive_$drive.txt [join $vectors]\n"
+    }
+    append deck ".endc\n.end\n"
+    ngspice $dir admittance_$load $deck
+
+    # The source current flows out of the circuit into the source, so the drawn current is its negative.
+    set y {}
+    foreach drive [concat $ports tap] {
+        set table [measure::read_table [file join $dir drive_$drive.txt] 11]
+        foreach row [list [lindex $table 0] [lindex $table end]] band {low high} {
+            set column 1
+            foreach port [concat $ports tap] {
+                set value [list [lindex $row $column] [lindex $row [expr {$column + 1}]]]
+                if {$port ne "tap"} {
+                    set value [measure::cmul {-1.0 0.0} $value]
+                }
+                dict set y $band $port $drive $value
+                incr column 2
+            }
+        }
+    }
+    return $y
+}
+
+proc bench::compensation_values {dir} {
+    set frequency 1e6
+    set deck [prologue "compensation network"]
+    append deck "xnetwork v1 v2 vout 0 kholdo_compensation\n"
+    append deck "vhold_v1 v1 0 dc 0 ac 0\nvhold_v2 v2 0 dc 0 ac 0\nvhold_vout vout 0 dc 0 ac 1\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nop\nac dec 10 $frequency [expr {2 * $frequency}]\n"
+    append deck "wrdata network.txt i(vhold_v1) i(vhold_v2)\n.endc\n.end\n"
+    ngspice $dir network $deck
+    set row [lindex [measure::read_table [file join $dir network.txt] 5] 0]
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set values {}
+    foreach {name column} {1 1 2 3} {
+        # current into the held node from the driven vout, through R in series with C
+        set branch [list [lindex $row $column] [lindex $row [expr {$column + 1}]]]
+        set impedance [measure::cdiv {1.0 0.0} $branch]
+        lassign $impedance resistance reactance
+        if {$reactance >= 0 || $resistance <= 0} {
+            error "compensation bench: branch $name is not a series R-C ($impedance)"
+        }
+        dict set values Rm$name $resistance
+        dict set values Cm$name [expr {-1.0 / ($omega * $reactance)}]
+    }
+    return $values
+}
+
+# Model parameters from the admittances. Transconductances are read at the low frequency,
+# capacitances from the imaginary parts at the high one.
+proc bench::model_parameters {y network} {
+    variable high_hz
+    set omega [expr {2 * acos(-1) * $high_hz}]
+    set re [list apply {{y port drive} {lindex [dict get $y low $port $drive] 0}} $y]
+    set cap [list apply {{y omega port drive} {expr {[lindex [dict get $y high $port $drive] 1] / $omega}}} $y $omega]
+    set p {}
+    dict set p gm1 [expr {-[{*}$re v1 fb]}]
+    dict set p gm2 [expr {-[{*}$re v2 v1]}]
+    dict set p gmL [{*}$re vout v2]
+    dict set p gmf [{*}$re vout v1]
+    dict set p Ro1 [expr {1.0 / [{*}$re v1 v1]}]
+    dict set p Ro2 [expr {1.0 / [{*}$re v2 v2]}]
+    dict set p RL [expr {1.0 / [{*}$re vout vout]}]
+    set cgd [expr {-[{*}$cap v2 vout]}]
+    dict set p Cgd $cgd
+    dict set p Co1 [{*}$cap v1 v1]
+    dict set p Co2 [expr {[{*}$cap v2 v2] - $cgd}]
+    dict set p CL [expr {[{*}$cap vout vout] - $cgd}]
+    dict set p Cfb [{*}$cap fb fb]
+    dict set p Rfb [lindex [dict get $y low tap tap] 0]
+    dict set p beta0 [lindex [dict get $y low tap vout] 0]
+    set p [dict merge $p $network]
+    dict for {name value} $p {
+        if {!($value > 0)} {
+            error "compensation bench: $name came out as $value, so the circuit does not match the model"
+        }
+    }
+    return $p
+}
+
+proc bench::params_text {p} {
+    set text ""
+    foreach name $compensation::names {
+        append text [format "%-6s %.9g\n" $name [dict get $p $name]]
+    }
+    return $text
+}
+
+# LOOP BENCH .AC
+
+proc bench::loop_ac {dir load} {
+    set deck [slurp [file join $::root benches loop.sp]]
+    set deck [string map [list {$ROOT} $::root] $deck]
+    set lines [split $deck \n]
+    set deck "[lindex $lines 0]\n.include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
+    append deck [join [lrange $lines 1 end] \n]
+    append deck "\n.param iload=$load\n"
+    set run [file join $dir loop_$load]
+    file mkdir $run
+    spiceinit $run
+    ngspice $run loop $deck
+    set gain [measure::loop_gain [measure::read_table [file join $run loop_voltage.txt] 3] \
+                                 [measure::read_table [file join $run loop_current.txt] 3]]
+    set text ""
+    foreach point $gain {
+        lassign $point frequency value
+        append text [format "%.9g %.9g %.9g\n" $frequency {*}$value]
+    }
+    set path [file join $dir loop_$load.ac]
+    write $path $text
+    return $path
+}
+
+# WORST OVER THE LOADS
+
+proc bench::worst {results} {
+    set worst [dict create pm_difference_deg -Inf ugf_difference_pct -Inf damping_min Inf]
+    foreach result $results {
+        foreach name {pm_difference_deg ugf_difference_pct} {
+            dict set worst $name [expr {max([dict get $worst $name], [dict get $result $name])}]
+        }
+        dict set worst damping_min [expr {min([dict get $worst damping_min], [dict get $result damping_min])}]
+    }
+    return $worst
+}
+
+proc bench::main {} {
+    variable loads
+    set dir [env SIGNOFF_DIR]
+    spiceinit $dir
+    set network [compensation_values $dir]
+    set results {}
+    set report ""
+    foreach load $loads {
+        set nodes [operating_point $dir $load]
+        set p [model_parameters [admittances $dir $load $nodes] $network]
+        set params [file join $dir load_$load.params]
+        write $params [params_text $p]
+        set result [compensation::compare [compensation::read_params $params] [loop_ac $dir $load]]
+        lappend results $result
+        append report "load $load A\n[params_text $p]"
+        dict for {name value} $result {
+            append report "  $name $value\n"
+        }
+        set label [format %gma [expr {$load * 1e3}]]
+        foreach name {pm_script_deg pm_ac_deg ugf_script_hz ugf_ac_hz damping_min} {
+            puts [format "%s_%s = %.6g" $name [string map {. p} $label] [dict get $result $name]]
+        }
+    }
+    write [file join $dir compensation_report.txt] $report
+    dict for {name value} [worst $results] {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {bench::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

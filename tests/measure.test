@@ -1,0 +1,199 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+
+proc write_file {name text} {
+    set path [makeFile {} $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# Loop gain A0 / ((1 + s/p1)(1 + s/p2)) on a log grid, as {frequency {re im}}.
+proc two_pole_gain {a0 p1 p2} {
+    set gain {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set f [expr {10 ** (1 + $k * 0.02)}]
+        set denominator [measure::cmul [list 1.0 [expr {$f / $p1}]] [list 1.0 [expr {$f / $p2}]]]
+        lappend gain [list $f [measure::cdiv [list $a0 0.0] $denominator]]
+    }
+    return $gain
+}
+
+# Closed form: |T| = 1 solved for f, then 180 minus both pole angles.
+proc two_pole_margin {a0 p1 p2} {
+    set low 10.0
+    set high 1e9
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set magnitude [expr {$a0 / sqrt((1 + ($f / $p1) ** 2) * (1 + ($f / $p2) ** 2))}]
+        if {$magnitude > 1} { set low $f } else { set high $f }
+    }
+    list $f [expr {180 - (atan($f / $p1) + atan($f / $p2)) * 180 / acos(-1)}]
+}
+
+# TABLES
+
+test read_table-1 {reads a wrdata table with its header} -body {
+    set path [write_file good.txt " frequency v(a) v(a)\n 1.0e3 0.5 -0.1\n 1.0e4 0.25 -0.2\n"]
+    measure::read_table $path 3
+} -result {{1.0e3 0.5 -0.1} {1.0e4 0.25 -0.2}}
+
+test read_table-2 {a missing table fails} -body {
+    measure::read_table [file join [temporaryDirectory] absent.txt] 3
+} -returnCodes error -match glob -result {measure: no table *}
+
+test read_table-3 {a garbled line fails} -body {
+    measure::read_table [write_file garbled.txt "x y y\n1 2 3\n2 oops 4\n"] 3
+} -returnCodes error -match glob -result {*not a number "oops"}
+
+test read_table-4 {a short line fails} -body {
+    measure::read_table [write_file short.txt "x y y\n1 2 3\n2 4\n"] 3
+} -returnCodes error -match glob -result {*expected 3 columns, found 2*}
+
+test read_table-5 {a first column that does not increase fails} -body {
+    measure::read_table [write_file order.txt "1 2\n1 3\n"] 2
+} -returnCodes error -match glob -result {*does not increase*}
+
+# LOOP GAIN
+
+test tian-1 {the two probe runs give the loaded return ratio -H/(1 + Z Y)} -body {
+    set h {-37.3 2.0}
+    set z {1.7 -0.4}
+    set y {0.33 0.2}
+    set zy [measure::cmul $z $y]
+    set hzy [measure::csub $h $zy]
+    # run 1: vy = vx + 1 and vx = (H - ZY) vy; run 2: vx = Z / (1 - H + ZY), ip = Y vx
+    set vy [measure::cdiv {1.0 0.0} [measure::csub {1.0 0.0} $hzy]]
+    set vx [measure::csub $vy {1.0 0.0}]
+    set ip [measure::cmul $y [measure::cdiv $z [measure::csub {1.0 0.0} $hzy]]]
+    set measured [measure::tian $vx $ip]
+    set expected [measure::cdiv [measure::cmul {-1.0 0.0} $h] [measure::cadd {1.0 0.0} $zy]]
+    expr {[measure::cabs [measure::csub $measured $expected]] < 1e-9}
+} -result 1
+
+test margins-1 {a two-pole loop gives its textbook margin and crossover} -body {
+    lassign [two_pole_margin 1000.0 1e3 1e6] ugf pm
+    set result [measure::margins [two_pole_gain 1000.0 1e3 1e6]]
+    list [near [dict get $result phase_margin_deg] $pm 0.2] [near [dict get $result ugf_hz] $ugf [expr {0.005 * $ugf}]] [near [dict get $result dc_gain_db] 60.0 0.01]
+} -result {1 1 1}
+
+test margins-2 {twice the gain moves the margin by more than the tolerance} -body {
+    set single [dict get [measure::margins [two_pole_gain 1000.0 1e3 1e6]] phase_margin_deg]
+    set double [dict get [measure::margins [two_pole_gain 2000.0 1e3 1e6]] phase_margin_deg]
+    expr {$single - $double > 5}
+} -result 1
+
+test margins-3 {a loop gain of the wrong sign fails} -body {
+    set gain {}
+    foreach point [two_pole_gain 1000.0 1e3 1e6] {
+        lappend gain [list [lindex $point 0] [measure::cmul {-1.0 0.0} [lindex $point 1]]]
+    }
+    measure::margins $gain
+} -returnCodes error -match glob -result {*not positive*}
+
+test margins-4 {a loop gain that never crosses one fails} -body {
+    measure::margins [lrange [two_pole_gain 1000.0 1e3 1e6] 0 50]
+} -returnCodes error -match glob -result {*never falls through one}
+
+test peaking-1 {a bare capacitor reads one, and the largest of unequal values wins in either order} -body {
+    set c 100e-12
+    set pi [expr {acos(-1)}]
+    set rows {}
+    foreach f {1e3 1e4 1e5 1e6} scale {1.0 1.5 1.2 1.0} {
+        lappend rows [list $f [expr {$scale / (2 * $pi * $f * $c)}] 0.0]
+    }
+    set reversed {}
+    foreach row $rows scale {1.0 1.2 1.5 1.0} {
+        lassign $row f
+        lappend reversed [list $f [expr {$scale / (2 * $pi * $f * $c)}] 0.0]
+    }
+    list [format %.6f [measure::peaking $rows $c 1e3 1e6]] [format %.6f [measure::peaking $reversed $c 1e3 1e6]] [format %.6f [measure::peaking $rows $c 1e5 1e6]]
+} -result {1.500000 1.500000 1.200000}
+
+test db_at-1 {interpolates on log frequency} -body {
+    format %.3f [measure::db_at {{1e3 0.1 0.0} {1e5 0.001 0.0}} 1e4]
+} -result -40.000
+
+test db_at-2 {a frequency outside the table fails} -body {
+    measure::db_at {{1e3 0.1 0.0} {1e5 0.001 0.0}} 1e6
+} -returnCodes error -match glob -result {*outside the table}
+
+# WAVEFORMS
+
+test average-1 {trapezoid average over uneven steps} -body {
+    measure::average {{0 0.0} {1 1.0} {3 1.0} {4 0.0}} 0 4
+} -result 0.75
+
+test extremes-1 {minimum and maximum inside a window} -body {
+    set wave {{0 1.2} {1 1.1} {2 0.9} {3 1.3} {4 1.2}}
+    list [measure::minimum $wave 0 4] [measure::maximum $wave 0 4] [measure::minimum $wave 2.5 4] [measure::value_at $wave 2.5]
+} -result {0.9 1.3 1.2 1.1}
+
+test window-1 {a window outside the record fails} -body {
+    measure::maximum {{0 1.0} {1 1.0}} 0 2
+} -returnCodes error -match glob -result {*not inside the waveform*}
+
+# Output rising as 1.2 (1 - exp(-t/tau)) from t = 5 us: within 1% after tau ln(100).
+proc exponential {tau stop {final 1.2}} {
+    set wave {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * $stop / 4000.0}]
+        set v [expr {$t < 5e-6 ? 0.0 : $final * (1 - exp(-($t - 5e-6) / $tau))}]
+        lappend wave [list $t $v]
+    }
+    return $wave
+}
+
+test settling-1 {an exponential settles in tau ln 100} -body {
+    set time [measure::settling [exponential 2e-6 60e-6] 5e-6 1.2 0.02 0.01 10e-6]
+    near $time [expr {2e-6 * log(100)}] 0.05e-6
+} -result 1
+
+test settling-2 {twice the time constant doubles the figure} -body {
+    set time [measure::settling [exponential 4e-6 80e-6] 5e-6 1.2 0.02 0.01 10e-6]
+    near $time [expr {4e-6 * log(100)}] 0.05e-6
+} -result 1
+
+test settling-3 {an output at rest at the wrong level is refused} -body {
+    measure::settling [exponential 2e-6 60e-6 1.0] 5e-6 1.2 0.02 0.01 10e-6
+} -returnCodes error -match glob -result {*not within 2.0% of 1.2}
+
+test settling-4 {an output still moving at the end is refused} -body {
+    measure::settling [exponential 20e-6 60e-6] 5e-6 1.2 0.5 0.01 10e-6
+} -returnCodes error -match glob -result {*moves by*}
+
+test noise-1 {white density integrates to density times the root of the band} -body {
+    set spectrum {}
+    for {set k 0} {$k <= 160} {incr k} {
+        lappend spectrum [list [expr {10 ** (1 + $k * 0.025)}] 100e-9]
+    }
+    format %.4e [measure::integrated_noise $spectrum 10 100e3]
+} -result [format %.4e [expr {100e-9 * sqrt(100e3 - 10)}]]
+
+test noise-2 {a spectrum that misses the band fails} -body {
+    measure::integrated_noise {{100 1e-7} {1000 1e-7}} 10 100e3
+} -returnCodes error -match glob -result {*does not cover*}
+
+# DECK PARAMETERS
+
+test deck_param-1 {the last .param of a name wins and suffixes scale} -body {
+    set deck [write_file run.sp "* title\n.param iload=5m step_start=20u\nr1 a 0 1k\n.param iload=1e-4\n"]
+    list [format %.6g [measure::deck_param $deck iload]] [format %.6g [measure::deck_param $deck step_start]]
+} -result {0.0001 2e-05}
+
+test deck_param-2 {a missing parameter fails} -body {
+    measure::deck_param [write_file run2.sp "* title\n.param iload=5m\n"] ramp
+} -returnCodes error -match glob -result {*sets no .param ramp}
+
+test deck_param-3 {an expression is not taken as a number} -body {
+    measure::deck_param [write_file run3.sp "* title\n.param start={a+b}\n"] start
+} -returnCodes error -match glob -result {*not a number*}
+
+cleanupTests
