@@ -14,9 +14,15 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematic/*.sch)
 NETLISTS := $(patsubst schematic/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl test tcltest signoff clean
+.PHONY: all netlists rtl stimulus test tcltest signoff clean
 
-all: netlists rtl
+all: netlists rtl stimulus
+
+# FULL-CHIP STIMULUS
+stimulus: benches/full_chip_stimulus.inc
+
+benches/full_chip_stimulus.inc: benches/full_chip_stimulus.tcl
+	tclsh $<
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -50,12 +56,14 @@ $(RTL_DIR):
 test: all tcltest signoff
 
 tcltest:
+	tclsh tests/all.tcl
 
+# Every configuration runs whole, even after one fails, and the make fails if any did.
 signoff: all
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; signoff run $$config; \
-	done
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
