@@ -17,7 +17,7 @@ xbias vin vss off off_b pbias nbias kholdo_bias
 xcore vin vss pbias nbias vref fb v1 v2 vout kholdo_core
 xpass vin v2 vout kholdo_pass
 xdivider vout tap vss kholdo_divider
-xsoft_start vin vss off tap vout kholdo_soft_start
+xsoft_start vin vss off off_b tap vout kholdo_soft_start
 
 * ESTIMATED WIRE LOADS
 * Nets between the core and the blocks around it; the core's own nets are loaded inside it.

@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix that went in.
+
+## Bias current four times too high
+- Failed: the first beta multiplier (RS of about 21 kohm) ran at 8.5 uA a branch instead of 2 uA.
+- Cause: the 4u/4u units sit in moderate inversion, where the current goes as 1/RS² rather than the weak-inversion 1/RS.
+- Fix: RS of about 50 kohm (rppd 0.5 um by 96 um), 2.1 uA a branch at tt.
+
+## First-stage output without headroom
+- Failed: v1 sat at 1.1 V, which left the input pair's output device 0.15 V from triode at tt.
+- Cause: the gain-stage input (8u/10u) ran in strong inversion at 8 uA.
+- Fix: the gain-stage input and the input-stage load mirror run at 2 uA a square (16u/4u and 20u/4u), so v1 sits near 0.79 V.
+
+## No-load instability of the first compensation
+- Failed: -11 degrees of phase margin at 0 mA at tt, and output peaking of 9 to 12 at 0 and 0.1 mA.
+- Cause: with Cm2 of 1.35 pF the inner loop through Cm2 and the pass device is barely damped where gmL is smallest, and the zeros of a large Rm1 lifted the loop gain above one again near 1 MHz.
+- Fix: Cm1 34 pF, Rm1 0.84 kohm, Cm2 9.6 pF, Rm2 1.1 kohm, found by a sweep of the loop bench at tt and checked at every corner.
+
+## Peaking at no load with a small feed-forward stage
+- Failed: output peaking of 1.52 at 0 mA at fast_hot with a 19 uA feed-forward stage.
+- Cause: the feed-forward current also sets the pass device's current at no load, and with it gmL and the damping.
+- Fix: the feed-forward device is 60u/4u, about 32 uA.
+
+## Overshoot at enable
+- Failed: vout reached 1.37 V at tt and 1.48 V at slow_cold after en rose, above the 1.32 V that a mode change may reach.
+- Cause: while vout rises the first stage is fully steered and v1 sits near 0.2 V, so the loop takes about 0.7 us to catch the output.
+- Fix: a soft start. Two first attempts failed: a switch whose gate ramped through an RC cut the current off abruptly (1.43 V), and a plain RC-discharged mirror left a slow hyperbolic tail that stretched the settling to 17 us. A shunt resistor across the mirror diode cuts the mirror off below 0.8 uA, which gives at most 1.23 V and 8 to 11 us of settling at every corner.
+
+## Output lifted by a fast vin ramp without dvdd
+- Failed: a 1 us vin ramp with dvdd at 0 V lifted vout to 0.19 V.
+- Cause: Cm2 holds v2 near vout while vin rises, so the pass device conducts until the v2 switch catches up.
+- Fix: an output discharge switch (20u/0.5u) on while off is asserted, which holds vout at 28 mV at tt.
+
+## Operating point at fast_cold, 5 mA
+- Failed: the loop bench's operating point did not converge at fast_cold with 5 mA after the soft start was added.
+- Cause: not found. Removing any one device of the soft start, or giving a node set for vout and tap with 1000 iterations, also let it converge.
+- Fix: a 1 Tohm shunt on every node (the simulator option rshunt) for every simulation of the configuration.
+
+## Netlists without devices
+- Failed: xschem wrote subcircuits whose devices were all reported missing.
+- Cause: the shell's PDK variable named another kit, so the kit's xschemrc looked for symbols there.
+- Fix: the Makefile sets PDK to ihp-sg13g2 itself and fails on any "IS MISSING" line.
