@@ -15,7 +15,7 @@ The amplifier inverts, so Av(0) is negative. We define the loop gain as T = -bet
 
 ## Two forms of the transfer function
 
-The checked equation 1 (`compensation::equation1`) was derived by hand from the three node equations of the figure-2 circuit (Cgd and Cfb at zero). It keeps every term, so no gm Ro >> 1 approximation is made. The printed equation keeps only the leading terms for gm Ro >> 1 and first order in Co1 and Co2, and the stored text has two conversion errors. Against the leading terms of the checked form:
+The checked equation 1 (`compensation::equation1`) is the closed-form solution of the three node equations of the figure-2 circuit (Cgd and Cfb at zero). It keeps every term, so no gm Ro >> 1 approximation is made. The printed equation keeps only the leading terms for gm Ro >> 1 and first order in Co1 and Co2, and the stored text has two conversion errors. Against the leading terms of the checked form:
 
 | coefficient | printed | checked form |
 |---|---|---|
@@ -72,6 +72,8 @@ Every command exits non-zero on any error. A parameter file has one `name value`
 
 The compensation bench is to hold `pm_difference_deg` within 10 degrees and `ugf_difference_pct` within 20%.
 
-## Not yet run
+## Use in KHOLDO
 
-The parameter files at 0, 0.1 and 5 mA must come from an .op of the transistor circuit at each corner, and those files do not exist yet. The no-load placement, the three-load report and the comparison with the .ac loop bench have therefore been run only on the paper's values and on the synthetic loops in `tests/compensation.test`.
+The compensation bench (`design/compensation_bench.tcl`, bench `compensation` of `signoff/kholdo.toml`) takes the model's values from the transistors at each corner and at 0, 0.1 and 5 mA. It finds the operating point of the whole regulator, then holds v1, v2, vout and fb at that point with sources and drives each in turn, so that the admittances at 10 Hz give the transconductances and resistances and those at 100 kHz the capacitances. The compensation network is measured alone at 1 MHz. It then runs the loop bench's .ac and compares the two.
+
+The no-load placement at tt (`tclsh design/compensation.tcl place load_0.params 430k load_5e-3.params` on the files of that bench) asks for Rm1 = 17.9 kohm, Cm1 = 33 pF, Rm2 = 0.39 kohm and Cm2 = 37 pF, with 86 to 91 degrees of margin in the model. With these values substituted in the transistor circuit the loop bench gave 86 to 89 degrees at tt, but the load step gave 301 mV of undershoot at slow_hot, over the 250 mV limit, because the inner loop's output inductance grows with Cm2 + Co2. These two runs were made with a scratch copy of the network and are not kept. The circuit therefore uses Cm1 = 34 pF, Rm1 = 0.84 kohm, Cm2 = 9.6 pF and Rm2 = 1.1 kohm, found by a sweep of the loop bench, and the model is used to check that network at every corner.
