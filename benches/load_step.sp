@@ -21,6 +21,12 @@ ratest_on atest_on 0 1k
 rdown power_down 0 1k
 rmeter atest 0 100meg
 
+* START
+* The operating point gets a hint of the regulating state, since without it the solution of the whole
+* regulator fails at some corners and falls back to ngspice's transient search.
+.nodeset v(xdut.off)=0 v(xdut.off_b)={vdd} v(xdut.en_h)={vdd} v(xdut.en_hb)=0
++ v(xdut.pbias)={vdd-1} v(xdut.nbias)=0.8 v(xdut.v1)=0.8 v(xdut.v2)={vdd-1} v(vout)=1.2 v(tap)=0.6
+
 * LOAD
 xload vout 0 cap_cmim w=81.6u l=81.6u m=10
 iload vout 0 pwl(0 0.1m {step_start} 0.1m {step_start+1u} 5m {step_end} 5m {step_end+1u} 0.1m {step_end+40u} 0.1m)

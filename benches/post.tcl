@@ -20,13 +20,14 @@ proc waveform {name} {
 
 # BENCHES
 
+# The output peaking comes first, since it must be printed even when the loop gain has no margin.
 proc bench_loop {} {
+    figure output_peaking [measure::peaking [table output_impedance.txt 3] [param load_capacitance] 1e3 1e9]
     set gain [measure::loop_gain [table loop_voltage.txt 3] [table loop_current.txt 3]]
     set margins [measure::margins $gain]
     figure phase_margin_deg [dict get $margins phase_margin_deg]
     figure ugf_khz [expr {[dict get $margins ugf_hz] / 1e3}]
     figure dc_gain_db [dict get $margins dc_gain_db]
-    figure output_peaking [measure::peaking [table output_impedance.txt 3] [param load_capacitance] 1e3 1e9]
 }
 
 proc bench_noise {} {

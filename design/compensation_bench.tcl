@@ -79,6 +79,8 @@ rpass pass_on 0 1k
 ratest_on atest_on 0 1k
 rdown power_down 0 1k
 rmeter atest 0 100meg
+.nodeset v(xdut.off)=0 v(xdut.off_b)={vdd} v(xdut.en_h)={vdd} v(xdut.en_hb)=0
++ v(xdut.pbias)={vdd-1} v(xdut.nbias)=0.8 v(xdut.v1)=0.8 v(xdut.v2)={vdd-1} v(vout)=1.2 v(tap)=0.6
 xload vout 0 cap_cmim w=81.6u l=81.6u m=10
 iload vout 0 $load
 "

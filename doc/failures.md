@@ -32,10 +32,11 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Cause: Cm2 holds v2 near vout while vin rises, so the pass device conducts until the v2 switch catches up.
 - Fix: an output discharge switch (20u/0.5u) on while off is asserted, which holds vout at 28 mV at tt.
 
-## Operating point at fast_cold, 5 mA
-- Failed: the loop bench's operating point did not converge at fast_cold with 5 mA after the soft start was added.
-- Cause: not found. Removing any one device of the soft start, or giving a node set for vout and tap with 1000 iterations, also let it converge.
-- Fix: a 1 Tohm shunt on every node (the simulator option rshunt) for every simulation of the configuration.
+## Operating points that fall back to a transient search
+- Failed: the loop bench's operating point did not converge at fast_cold with 5 mA after the soft start was added, and once the mode cells were in, 5 of 15 loop runs, 2 of 5 load steps and 34 of 160 accuracy samples converged only by ngspice's transient fallback.
+- Cause: the whole regulator with its level-shifter latches is hard for Newton's method from a cold start. Replacing the en or the power-down shifter by a fixed level, or removing almost any single block, let it converge, so no one device is at fault.
+- Fix: more source steps and iterations (srcsteps=100, itl1=300) and a 1 Tohm shunt on every node for every simulation of the configuration, and a node set of the regulating state in every bench that starts from an operating point. Every run of those benches then converges without the fallback.
+- Found on the way: with the first soft start, whose timing capacitor had no DC path, the fallback left that capacitor half charged, the output sat 12 mV low and the supply rejection read 43 dB at 1 kHz. The soft start now holds its timing node at vss through a resistor in regulation.
 
 ## Netlists without devices
 - Failed: xschem wrote subcircuits whose devices were all reported missing.
