@@ -31,8 +31,8 @@ C {lab_pin.sym} 20 140 0 0 {name=l10 lab=vss}
 T {opens RRAMP in power down, so the precharge draws nothing} 40 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CRAMP model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l11 lab=ramp}
-C {lab_pin.sym} 300 30 0 0 {name=l12 lab=vss}
-T {6 pF} 320 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 30 0 0 {name=l12 lab=vin}
+T {6 pF to vin, so a fast vin ramp lifts the ramp node and starts the block as enable does} 320 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MSINK l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=gate}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=ramp}

@@ -27,6 +27,11 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Cause: while vout rises the first stage is fully steered and v1 sits near 0.2 V, so the loop takes about 0.7 us to catch the output.
 - Fix: a soft start. Two first attempts failed: a switch whose gate ramped through an RC cut the current off abruptly (1.43 V), and a plain RC-discharged mirror left a slow hyperbolic tail that stretched the settling to 17 us. A shunt resistor across the mirror diode cuts the mirror off below 0.8 uA, which gives at most 1.23 V and 8 to 11 us of settling at every corner.
 
+## Overshoot at power-up with en high
+- Failed: a 1 us vin ramp with en already high took vout to 1.43 V at slow_cold and 1.40 V at slow_hot, while the settling row still passed.
+- Cause: with en high from the start the soft start's ramp node was never precharged, so the block did nothing at power-up.
+- Fix: the timing capacitor of the soft start goes to vin instead of vss, so a fast vin ramp lifts the ramp node and starts the block as enable does. The largest vout of the power-up bench is then 1.2004 V after a 1 us ramp and 1.25 V during a 1 ms ramp.
+
 ## Output lifted by a fast vin ramp without dvdd
 - Failed: a 1 us vin ramp with dvdd at 0 V lifted vout to 0.19 V.
 - Cause: Cm2 holds v2 near vout while vin rises, so the pass device conducts until the v2 switch catches up.
