@@ -134,6 +134,8 @@ switch -- $bench {
         bench_settle [param settle_from]
     }
     power_up {
+        set vout [waveform vout.txt]
+        figure vout_max_v [measure::maximum $vout 0 [lindex $vout end 0]]
         bench_settle [expr {[param ramp_start] + [param ramp]}]
     }
     default {

@@ -118,14 +118,6 @@ plan in the same way.
      - Soft start: a decaying current into tap holds the loop's view of vout
        high after enable and releases it over a few microseconds.
      - full-chip check ``mode_change_vout_max_v``; ``settling``
-   * - C5
-     - A 1 us vin ramp with en already high overshoots vout to 1.43 V at
-       slow_cold, and the power-up row, which judges settling only, passes.
-     - serious
-     - The soft start's timing capacitor is tied to vin, so a fast vin ramp
-       starts it as enable does.
-     - ``power_up`` bench (largest vout 1.2004 V at every corner, not a
-       row yet)
    * - C3
      - A 1 us vin ramp with dvdd at 0 V lifts vout to 0.19 V, because v2 lags
        vin behind Cm2 and the pass device conducts.
@@ -139,3 +131,10 @@ plan in the same way.
      - 32 uA feed-forward stage. The quiescent current at tt is then about
        96 uA of the 100 uA allowed.
      - ``output_peaking`` at 0 mA; ``quiescent_current``
+   * - C5
+     - A 1 us vin ramp with en already high overshoots vout to 1.43 V at
+       slow_cold, and the power-up row, which judges settling only, passes.
+     - serious
+     - The soft start's timing capacitor is tied to vin, so a fast vin ramp
+       starts it as enable does.
+     - project row ``power_up_overshoot``
