@@ -1,0 +1,110 @@
+# KHOLDO
+
+KHOLDO is a capless low-noise LDO on IHP SG13G2 for the biopotential front end of a wrist-worn monitor. It makes 1.2 V, twice a 0.6 V reference, from a 2.0 to 3.6 V input over -20 to 85 C, for loads of 0 to 5 mA with 100 pF on chip. Every analog device is an sg13_hv device. The loop has three gain stages with the pass PMOS as the third, and is stabilised by two series Rm-Cm branches from the output and a feed-forward transconductor, after "A Low-voltage and Stable Phase Compensation Technique to realize an 99 dB, 650 MHz and 1.8 V Three-stage Amplifier" (sections II and IV). A serial test register selects normal mode, pass device fully on, the first-stage node on the analog test pin, and power down.
+
+```
+ vref ──►┌─────────┐ v1  ┌─────────┐ v2  ┌──────────┐
+         │ input   ├──┬─►│ gain    ├──┬─►│ pass     ├──┬──► vout ── 100 pF, load
+ fb ────►│ stage   │  │  │ stage   │  │  │ PMOS     │  │
+  ▲      └─────────┘  │  └─────────┘  │  └──────────┘  │
+  │                   │  ┌──────────┐ │                │
+  │                   ├─►│ feed-    ├─┼────────────────┤
+  │                   │  │ forward  │ │                │
+  │                   │  └──────────┘ │                │
+  │                   └── Rm1 ── Cm1 ─┼────────────────┤
+  │                                   └─ Rm2 ── Cm2 ───┤
+  │                                                    │
+ tap ◄─────────── divider (rppd, gain 2) ◄─────────────┤
+  ▲                                                    │
+  └── soft start (at enable and on fast vin ramps)     └── discharge (power down)
+
+ bias (beta multiplier, start-up, power down) ──► every stage
+ en, pass_on, atest_on, power_down ──► level shifters ──► mode logic ──► test switches
+ kholdo_test_register (dvdd) ──► pass_on, atest_on, power_down
+```
+
+The divider's midpoint comes out on `tap` and the amplifier's input is `fb`, which the integrator ties at the macro edge. The loop bench puts its probe in that tie.
+
+## Results
+
+Every row of the specification, and the project's own rows below the line, from `signoff run signoff/kholdo.toml` on the schematic netlists (leaf schematics with the kit's junction areas and estimated wire loads). Nothing is drawn yet, so no figure comes from an extracted layout, and the model has not been written.
+
+| row | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| full_chip_typical | 0 checks | 0 | | met, schematic |
+| full_chip | 0 checks | 0 | 0 | met, schematic |
+| output_noise, 10 Hz to 100 kHz, 5 mA | 60 uVrms | @NOISE_TT@ | @NOISE_WORST@ | met, schematic |
+| output_noise_stretch | 40 uVrms | @NOISE_TT@ | @NOISE_WORST@ | met, schematic (stretch) |
+| phase_margin, 0.1 and 5 mA | 50 deg or more | @PM_TT@ | @PM_WORST@ | met, schematic |
+| phase_margin_no_load | 50 deg or more | @PM0_TT@ | @PM0_WORST@ | met, schematic |
+| undershoot, 0.1 to 5 mA in 1 us | 250 mV | @US_TT@ | @US_WORST@ | met on the schematic; pending for the extracted core |
+| settling after enable, 0.1 and 5 mA | 20 us | @SET_TT@ | @SET_WORST@ | met, schematic |
+| power_up, 1 us and 1 ms ramps | 20 us | @PU_TT@ | @PU_WORST@ | met, schematic |
+| psrr_1k, 5 mA | 45 dB or more | @PSRR1_TT@ | @PSRR1_WORST@ | met, schematic |
+| psrr_100k, 5 mA | 25 dB or more | @PSRR100_TT@ | @PSRR100_WORST@ | met, schematic |
+| output_accuracy, 16 mismatch samples, vin 2.0 and 3.6 V | 2 % | @ACC_TT@ | @ACC_WORST@ | met, schematic |
+| quiescent_current | 100 uA | @IQ_TT@ | | met, schematic |
+| model_agreement | 15 % | | | pending: no model yet |
+| logic_bench, logic_reset | 0 | | | pending: no bench yet |
+| logic_setup_slack, logic_hold_slack, logic_route | 0 ns, 0 | | | pending: no flow yet |
+| output_peaking, 0, 0.1 and 5 mA | 1.3 | @PK_TT@ | @PK_WORST@ | met, schematic |
+| compensation_phase_agreement | 10 deg | @CPA_TT@ | @CPA_WORST@ | met, model against schematic |
+| compensation_ugf_agreement | 20 % | @CUA_TT@ | @CUA_WORST@ | met, model against schematic |
+| compensation_damping | 0.5 or more | @CD_TT@ | @CD_WORST@ | met, model of the schematic |
+| full_chip_low_dvdd_high_vin (slow_cold, vin 3.6 V) | 0 checks | | 0 | met, schematic |
+| power_up_overshoot | 1.32 V | @PO_TT@ | @PO_WORST@ | met, schematic |
+| register_cosim | 0 checks | 0 | 0 | met, RTL in d_cosim |
+| level_shifter, also at slow_cold with vin 3.6 V | 0 checks | 0 | 0 | met, schematic |
+| mode_logic, test_switches | 0 checks | 0 | 0 | met, schematic |
+
+The worst corner is taken over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) that each row runs at. What is not built yet is listed in `signoff/pending`, which CI prints.
+
+## Building and testing
+
+We need the `signoff` command, the project's sign-off, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The build also needs ngspice 45, xschem, Icarus Verilog (iverilog and vvp), Tcl 8.6 with tcllib, and the ihp-sg13g2 kit under `$PDK_ROOT`.
+
+```
+make         # leaf netlists from the schematics, the register for d_cosim, the full-chip stimulus
+make test    # tcltest tests, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` installs the Debian packages it uses, builds everything from source and runs `make test`.
+
+## Ports
+
+| port | direction | range | use |
+|---|---|---|---|
+| vin | supply | 2.0 to 3.6 V | regulator input |
+| vss | ground | 0 V | ground and substrate |
+| vout | output | 1.2 V, 0 to 5 mA | regulated output |
+| tap | output | 0.6 V | divider midpoint, tied to fb |
+| fb | input | 0.6 V | error amplifier input |
+| vref | input | 0.6 V | reference, taken as noiseless |
+| atest | analog output | 0 to vin | v1 through 200 kohm in atest mode |
+| dvdd | supply | 1.08 to 1.32 V | register and level-shifter inputs |
+| en | input, dvdd | 0 or dvdd | regulator on when high |
+| pass_on, atest_on, power_down | inputs, dvdd | 0 or dvdd | one-hot test modes from the register |
+
+Pass on puts vin on vout, so it is entered only with vin lowered to 1.3 V in production test.
+
+## Design
+
+- The leaf cells are xschem schematics in `schematic/`. The level shifter, mode logic and test switches are typed out by the scripts in `schematic/generate/`, and the others are edited as schematics. `spice/kholdo_core.spice` (error amplifier and compensation) and `spice/kholdo.spice` (the whole analog part) are hand-written SPICE above them.
+- The compensation network was found by a sweep of the loop bench, since the no-load placement of the pole-zero script asks for a Cm2 that breaks the undershoot row. The script checks the chosen network at every corner (see `doc/compensation.md`).
+- A soft start, added after the first circuit overshot at enable, injects a decaying current into tap at enable and on a fast vin ramp. An output discharge switch holds vout low in power down.
+- The crossover is 0.3 to 0.6 MHz rather than the 1 to 2 MHz first planned. The faults found on the way are in `doc/failures.md`, and the review of the plan in `doc/design_review.rst`.
+- Every simulation runs with 100 source steps, 300 operating-point iterations and a 1 Tohm shunt on every node, and the benches that start from an operating point give ngspice a node set of the regulating state. Without these some operating points fell back to ngspice's transient search.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| schematic/ | xschem leaf cells, and the scripts that type out three of them |
+| spice/ | hand-written SPICE levels above the leaves |
+| benches/ | ngspice decks, their Tcl measurements (`measure.tcl`, `post.tcl`) and the full-chip stimulus script |
+| benches/blocks/ | block benches of the level shifter, mode logic and test switches |
+| rtl/ | the test register in SystemVerilog |
+| design/ | the pole-zero script and the compensation bench |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tcltest tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
+| doc/ | design review, failure notes, compensation notes |
