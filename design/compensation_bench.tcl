@@ -54,6 +54,10 @@ proc bench::ngspice {dir name deck} {
     if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $text line]} {
         error "compensation bench: $name: $line"
     }
+    # An operating point found only by the transient fallback may leave a node unsettled.
+    if {[regexp -line {^.*Transient op started.*$} $text]} {
+        error "compensation bench: $name: the operating point converged only by the transient fallback"
+    }
     return $text
 }
 
@@ -65,9 +69,10 @@ proc bench::prologue {title} {
 }
 
 # SURROUNDINGS OF THE REGULATOR
-# The same sources and load as the loop bench.
-proc bench::surroundings {load} {
-    return "
+# The same sources and load as the loop bench. The operating point gets the loop bench's node set
+# of the regulating state; the admittance deck holds those nodes with sources instead.
+proc bench::surroundings {load {hint 1}} {
+    set text "
 vsupply vin_source 0 {vdd}
 rsupply vin_source vin 1
 vdigital dvdd 0 {dvdd}
@@ -79,11 +84,14 @@ rpass pass_on 0 1k
 ratest_on atest_on 0 1k
 rdown power_down 0 1k
 rmeter atest 0 100meg
-.nodeset v(xdut.off)=0 v(xdut.off_b)={vdd} v(xdut.en_h)={vdd} v(xdut.en_hb)=0
-+ v(xdut.pbias)={vdd-1} v(xdut.nbias)=0.8 v(xdut.v1)=0.8 v(xdut.v2)={vdd-1} v(vout)=1.2 v(tap)=0.6
 xload vout 0 cap_cmim w=81.6u l=81.6u m=10
 iload vout 0 $load
 "
+    if {$hint} {
+        append text ".nodeset v(xdut.off)=0 v(xdut.off_b)={vdd} v(xdut.en_h)={vdd} v(xdut.en_hb)=0\n"
+        append text "+ v(xdut.pbias)={vdd-1} v(xdut.nbias)=0.8 v(xdut.v1)=0.8 v(xdut.v2)={vdd-1} v(vout)=1.2 v(tap)=0.6\n"
+    }
+    return $text
 }
 
 # Copies of kholdo and kholdo_core without the compensation network, with v1 and v2 brought out,
@@ -143,7 +151,7 @@ proc bench::admittances {dir load nodes} {
     set deck [prologue "admittances at $load A"]
     append deck [open_levels]
     append deck "xdut vin 0 vout tap fb vref atest dvdd en pass_on atest_on power_down v1 v2 kholdo_open\n"
-    append deck [surroundings $load]
+    append deck [surroundings $load 0]
     foreach port $ports {
         set level [dict get $nodes [expr {$port eq "fb" ? "tap" : $port}]]
         append deck "vhold_$port $port 0 dc $level ac 0\n"

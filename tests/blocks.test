@@ -1,0 +1,111 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# The block benches run on ideal stand-ins of known behaviour (tests/cases/blocks), at tt with
+# vin 3.0 V and dvdd 1.2 V. A stand-in can be broken by replacing one of its lines.
+proc block_bench {bench {edits {}}} {
+    set dir [file join [temporaryDirectory] $bench]
+    file delete -force $dir
+    file mkdir $dir
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
+    foreach model {psp103.osdi r3_cmc.osdi} {
+        puts $channel "osdi [file join $models osdi $model]"
+    }
+    close $channel
+
+    set includes ""
+    foreach path [glob [file join $::root tests cases blocks *.spice]] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        foreach {cell old new} $edits {
+            if {[file rootname [file tail $path]] ne $cell} continue
+            if {[string first $old $text] < 0} {
+                error "no line \"$old\" in $path"
+            }
+            set text [string map [list $old $new] $text]
+        }
+        set copy [file join $dir [file tail $path]]
+        set channel [open $copy w]
+        puts -nonewline $channel $text
+        close $channel
+        append includes ".include $copy\n"
+    }
+
+    set channel [open [file join $::root benches blocks $bench.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set deck "[lindex $lines 0]\n"
+    foreach {library section} {cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ} {
+        append deck ".lib [file join $models models $library] $section\n"
+    }
+    append deck ".temp 27\n.param vdd=3.0 dvdd=1.2\n$includes[join [lrange $lines 1 end] \n]"
+    set channel [open [file join $dir run.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    set output [exec sh -c "cd '$dir' && ngspice -b run.sp" 2>@1]
+    set figures {}
+    foreach {-> name value} [regexp -all -inline -line {^([a-z_0-9]+)\s*=\s*(\S+)} $output] {
+        dict set figures $name $value
+    }
+    if {![dict exists $figures failures]} {
+        error "bench $bench printed no failure count"
+    }
+    file delete -force $dir
+    return $figures
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+set shifter_out {Bout out vss v = v(vin,vss)*0.5*(1+tanh((v(delayed,vss)-0.5*v(dvdd,vss))*200))}
+
+test level_shifter-1 {the stand-in's 50 ns delay and 300 nA are read, and its faults counted} -body {
+    set f [block_bench level_shifter]
+    list [dict get $f failures] [near [dict get $f tpd_rise_ns] 50 0.5] [near [dict get $f tpd_fall_ns] 50 0.5] \
+        [near [dict get $f ivin_out_high_na] 300 1] [near [dict get $f ramp_fast_out_max_v] 1.5 0.01]
+} -result {5 1 1 1 1}
+
+test level_shifter-2 {an inverted output is read as a delay of microseconds} -body {
+    set f [block_bench level_shifter [list kholdo_level_shifter (1+tanh (1-tanh]]
+    list [expr {[dict get $f failures] > 5}] [expr {[dict get $f tpd_rise_ns] > 1000}]
+} -result {1 1}
+
+test level_shifter-3 {an output stuck low fails the high level} -body {
+    set f [block_bench level_shifter [list kholdo_level_shifter $shifter_out {Bout out vss v = 0}]]
+    list [dict get $f failures] [near [dict get $f out_high_v] 0 0.01]
+} -result {4 1}
+
+test mode_logic-1 {the stand-in's 150 nA from vin fails each of the 16 codes and nothing else} -body {
+    dict get [block_bench mode_logic] failures
+} -result 16
+
+test mode_logic-2 {pass on that power down does not override is caught} -body {
+    dict get [block_bench mode_logic [list kholdo_mode_logic \
+        {Bpass pass vss v = v(vin,vss)*v(e)*(1-v(d))*v(p)} {Bpass pass vss v = v(vin,vss)*v(e)*v(p)}]] failures
+} -result 18
+
+test mode_logic-3 {off that never rises is caught in the codes and the vin ramps} -body {
+    dict get [block_bench mode_logic [list kholdo_mode_logic \
+        {Boff off vss v = v(vin,vss)*(1 - v(e)*(1-v(d)))} {Boff off vss v = 0}]] failures
+} -result 30
+
+test test_switches-1 {the stand-in's 1 kohm, 10 kohm gate, 210 kohm path and 10 fF are read} -body {
+    set f [block_bench test_switches]
+    list [dict get $f failures] [near [dict get $f v1_hold_v] 0.02 0.0005] [near [dict get $f tg_100_gate_kohm] 10 0.1] \
+        [near [dict get $f tg_100_path_kohm] 210 1] [near [dict get $f v1_cap_high_ff] 10 0.1]
+} -result {1 1 1 1 1}
+
+test test_switches-2 {swapped v2 switches are caught} -body {
+    dict get [block_bench test_switches [list kholdo_test_switches \
+        "Bc2 c2 vss v = v(pass,vss) - 0.5*v(vin,vss)\nBc3 c3 vss v = 0.5*v(vin,vss) - v(off_b,vss)" \
+        "Bc2 c2 vss v = 0.5*v(vin,vss) - v(off_b,vss)\nBc3 c3 vss v = v(pass,vss) - 0.5*v(vin,vss)"]] failures
+} -result 4
+
+cleanupTests
