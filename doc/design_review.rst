@@ -78,7 +78,8 @@ plan in the same way.
      - 0.25 mS per input device is above the weak-inversion ceiling at 85 C.
      - minor
      - Target restated as 0.19 mS. The hv PMOS pair reaches 0.18 mS at
-       10 uA, and the noise row holds with that.
+       10 uA at tt (compensation bench), and the noise row holds with that
+       (23.9 uVrms at slow_hot).
      - ``output_noise`` at slow_hot
    * - R10
      - Pass on puts vin on the 1.2 V front end.

@@ -27,32 +27,32 @@ The divider's midpoint comes out on `tap` and the amplifier's input is `fb`, whi
 
 ## Results
 
-Every row of the specification, and the project's own rows below the line, from `signoff run signoff/kholdo.toml` on the schematic netlists (leaf schematics with the kit's junction areas and estimated wire loads). Nothing is drawn yet, so no figure comes from an extracted layout, and the model has not been written.
+Every row of the specification, and the project's own rows from output_peaking down, from `signoff run signoff/kholdo.toml` as `.ci/run` runs it, on the schematic netlists (leaf schematics with the kit's junction areas and estimated wire loads). Nothing is drawn yet, so no figure comes from an extracted layout, and the model has not been written.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
 | full_chip_typical | 0 checks | 0 | | met, schematic |
 | full_chip | 0 checks | 0 | 0 | met, schematic |
-| output_noise, 10 Hz to 100 kHz, 5 mA | 60 uVrms | @NOISE_TT@ | @NOISE_WORST@ | met, schematic |
-| output_noise_stretch | 40 uVrms | @NOISE_TT@ | @NOISE_WORST@ | met, schematic (stretch) |
-| phase_margin, 0.1 and 5 mA | 50 deg or more | @PM_TT@ | @PM_WORST@ | met, schematic |
-| phase_margin_no_load | 50 deg or more | @PM0_TT@ | @PM0_WORST@ | met, schematic |
-| undershoot, 0.1 to 5 mA in 1 us | 250 mV | @US_TT@ | @US_WORST@ | met on the schematic; pending for the extracted core |
-| settling after enable, 0.1 and 5 mA | 20 us | @SET_TT@ | @SET_WORST@ | met, schematic |
-| power_up, 1 us and 1 ms ramps | 20 us | @PU_TT@ | @PU_WORST@ | met, schematic |
-| psrr_1k, 5 mA | 45 dB or more | @PSRR1_TT@ | @PSRR1_WORST@ | met, schematic |
-| psrr_100k, 5 mA | 25 dB or more | @PSRR100_TT@ | @PSRR100_WORST@ | met, schematic |
-| output_accuracy, 16 mismatch samples, vin 2.0 and 3.6 V | 2 % | @ACC_TT@ | @ACC_WORST@ | met, schematic |
-| quiescent_current | 100 uA | @IQ_TT@ | | met, schematic |
+| output_noise, 10 Hz to 100 kHz, 5 mA | 60 uVrms | 19.5 uVrms | 23.9 uVrms | met, schematic |
+| output_noise_stretch | 40 uVrms | 19.5 uVrms | 23.9 uVrms | met, schematic (stretch) |
+| phase_margin, 0.1 and 5 mA | 50 deg or more | 71.4 / 72.6 deg | 70.4 deg | met, schematic |
+| phase_margin_no_load | 50 deg or more | 69.0 deg | 67.9 deg | met, schematic |
+| undershoot, 0.1 to 5 mA in 1 us | 250 mV | 102 mV | 136 mV | met on the schematic; pending for the extracted core |
+| settling after enable, 0.1 and 5 mA | 20 us | 9.2 / 9.2 us | 9.4 us | met, schematic |
+| power_up, 1 us and 1 ms ramps | 20 us | 8.6 / 0.0 us | 8.8 us | met, schematic |
+| psrr_1k, 5 mA | 45 dB or more | 100.2 dB | 93.6 dB | met, schematic |
+| psrr_100k, 5 mA | 25 dB or more | 33.1 dB | 28.4 dB | met, schematic |
+| output_accuracy, 16 mismatch samples, vin 2.0 and 3.6 V | 2 % | 0.240 % (worst sample) | 0.246 % | met, schematic |
+| quiescent_current | 100 uA | 96.0 uA | | met, schematic |
 | model_agreement | 15 % | | | pending: no model yet |
 | logic_bench, logic_reset | 0 | | | pending: no bench yet |
 | logic_setup_slack, logic_hold_slack, logic_route | 0 ns, 0 | | | pending: no flow yet |
-| output_peaking, 0, 0.1 and 5 mA | 1.3 | @PK_TT@ | @PK_WORST@ | met, schematic |
-| compensation_phase_agreement | 10 deg | @CPA_TT@ | @CPA_WORST@ | met, model against schematic |
-| compensation_ugf_agreement | 20 % | @CUA_TT@ | @CUA_WORST@ | met, model against schematic |
-| compensation_damping | 0.5 or more | @CD_TT@ | @CD_WORST@ | met, model of the schematic |
+| output_peaking, 0, 0.1 and 5 mA | 1.3 | 1.01 / 1.01 / 1.13 | 1.26 | met, schematic |
+| compensation_phase_agreement | 10 deg | 0.95 deg | 1.18 deg | met, model against schematic |
+| compensation_ugf_agreement | 20 % | 0.28 % | 0.34 % | met, model against schematic |
+| compensation_damping | 0.5 or more | 0.59 | 0.58 | met, model of the schematic |
 | full_chip_low_dvdd_high_vin (slow_cold, vin 3.6 V) | 0 checks | | 0 | met, schematic |
-| power_up_overshoot | 1.32 V | @PO_TT@ | @PO_WORST@ | met, schematic |
+| power_up_overshoot | 1.32 V | 1.200 / 1.237 V | 1.249 V | met, schematic |
 | register_cosim | 0 checks | 0 | 0 | met, RTL in d_cosim |
 | level_shifter, also at slow_cold with vin 3.6 V | 0 checks | 0 | 0 | met, schematic |
 | mode_logic, test_switches | 0 checks | 0 | 0 | met, schematic |
