@@ -63,9 +63,10 @@ proc compensation::check_params {params {source parameters}} {
     return $params
 }
 
-proc compensation::parse_params {text {source parameters}} {
-    variable names
-    set params {}
+# Lines of a text file with their numbers, # comments and blank lines dropped, each split into
+# exactly count fields.
+proc compensation::records {text source count form} {
+    set records {}
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
@@ -74,9 +75,18 @@ proc compensation::parse_params {text {source parameters}} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            error "$source:$line_number: expected \"name value\", found \"$line\""
+        if {[llength $fields] != $count} {
+            error "$source:$line_number: expected \"$form\", found \"$line\""
         }
+        lappend records $line_number $fields
+    }
+    return $records
+}
+
+proc compensation::parse_params {text {source parameters}} {
+    variable names
+    set params {}
+    foreach {line_number fields} [records $text $source 2 "name value"] {
         lassign $fields name value
         if {$name ni $names} {
             error "$source:$line_number: unknown parameter \"$name\""
@@ -759,18 +769,8 @@ proc compensation::read_ac {path} {
     close $channel
 
     set points {}
-    set line_number 0
     set previous ""
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim [regsub {#.*} $line {}]]
-        if {$line eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "$path:$line_number: expected \"frequency real imag\", found \"$line\""
-        }
+    foreach {line_number fields} [records $text $path 3 "frequency real imag"] {
         set values {}
         foreach field $fields {
             if {![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $field]} {
