@@ -64,10 +64,13 @@ proc bench_accuracy {} {
 }
 
 # Settling within 1% of the final value, from en rising or from the end of the input ramp.
-proc bench_settle {start} {
-    set vout [waveform vout.txt]
+proc bench_settle {vout start} {
     set time [measure::settling $vout $start [param target] 0.02 0.01 [param flat_window]]
     figure settle_us [expr {1e6 * $time}]
+}
+
+proc regulation_error_pct {vout time} {
+    expr {100 * abs([measure::value_at $vout $time] - 1.2) / 1.2}
 }
 
 # Every check prints its measured value, and counts as failed when its measurement cannot be made.
@@ -78,41 +81,41 @@ proc bench_full_chip {} {
     set atest [waveform atest.txt]
     set v1 [waveform v1.txt]
     set checks {
-        low_load_error_pct {max 2 {
-            expr {100 * abs([measure::value_at $vout [param check_low_load]] - 1.2) / 1.2}}}
-        high_load_error_pct {max 2 {
-            expr {100 * abs([measure::value_at $vout [param check_high_load]] - 1.2) / 1.2}}}
-        bad_key_error_pct {max 2 {
-            expr {100 * abs([measure::value_at $vout [param check_bad_key]] - 1.2) / 1.2}}}
-        atest_vout_max_v {max 1.32 {
+        low_load_error_pct {2 {
+            regulation_error_pct $vout [param check_low_load]}}
+        high_load_error_pct {2 {
+            regulation_error_pct $vout [param check_high_load]}}
+        bad_key_error_pct {2 {
+            regulation_error_pct $vout [param check_bad_key]}}
+        atest_vout_max_v {1.32 {
             measure::maximum $vout [param atest_from] [param check_atest]}}
-        atest_pin_error_mv {max 10 {
+        atest_pin_error_mv {10 {
             expr {1e3 * abs([measure::value_at $atest [param check_atest]] - [measure::value_at $v1 [param check_atest]])}}}
-        pass_on_error_pct {max 10 {
+        pass_on_error_pct {10 {
             set time [param check_pass_on]
             set supply [measure::value_at $vin $time]
             expr {100 * abs([measure::value_at $vout $time] - $supply) / $supply}}}
-        en_low_current_ua {max 1 {
+        en_low_current_ua {1 {
             expr {1e6 * [measure::average $current [param en_low_current_from] [param en_low_current_to]]}}}
-        power_down_current_ua {max 1 {
+        power_down_current_ua {1 {
             expr {1e6 * [measure::average $current [param down_from] [param down_to]]}}}
-        power_down_vout_v {max 0.1 {
+        power_down_vout_v {0.1 {
             measure::maximum $vout [param down_from] [param down_to]}}
-        normal_settle_us {max 20 {
+        normal_settle_us {20 {
             set from [param normal_from]
             set record [measure::window $vout $from [param normal_to]]
             expr {1e6 * [measure::settling $record $from 1.2 0.02 0.01 10e-6]}}}
-        ramp_fast_vout_v {max 0.1 {
+        ramp_fast_vout_v {0.1 {
             measure::maximum $vout [param ramp_fast_from] [param ramp_fast_to]}}
-        ramp_slow_vout_v {max 0.1 {
+        ramp_slow_vout_v {0.1 {
             measure::maximum $vout [param ramp_slow_from] [param ramp_slow_to]}}
-        mode_change_vout_max_v {max 1.32 {
+        mode_change_vout_max_v {1.32 {
             expr {max([measure::maximum $vout 0 [param vin_low_from]], [measure::maximum $vout [param vin_high_from] [param ramp_fast_from]])}}}
     }
     set failures 0
     foreach {name rule} $checks {
-        lassign $rule kind limit script
-        if {[catch {uplevel 0 [list apply [list {vout vin current atest v1} $script] $vout $vin $current $atest $v1]} value]} {
+        lassign $rule limit script
+        if {[catch {apply [list {vout vin current atest v1} $script] $vout $vin $current $atest $v1} value]} {
             puts "full_chip: $name not measured: $value"
             incr failures
             continue
@@ -131,12 +134,12 @@ switch -- $bench {
         bench_$bench
     }
     enable {
-        bench_settle [param settle_from]
+        bench_settle [waveform vout.txt] [param settle_from]
     }
     power_up {
         set vout [waveform vout.txt]
         figure vout_max_v [measure::maximum $vout 0 [lindex $vout end 0]]
-        bench_settle [expr {[param ramp_start] + [param ramp]}]
+        bench_settle $vout [expr {[param ramp_start] + [param ramp]}]
     }
     default {
         puts stderr "post.tcl: unknown bench \"$bench\""
