@@ -102,13 +102,18 @@ proc compensation::parse_params {text {source parameters}} {
     return [check_params $params $source]
 }
 
-proc compensation::read_params {path} {
+# The whole text of a file; what names the file in the message when it cannot be opened.
+proc compensation::slurp {path what} {
     if {[catch {open $path r} channel]} {
-        error "cannot read parameter file: $channel"
+        error "cannot read $what: $channel"
     }
     set text [read $channel]
     close $channel
-    return [parse_params $text $path]
+    return $text
+}
+
+proc compensation::read_params {path} {
+    return [parse_params [slurp $path "parameter file"] $path]
 }
 
 # POLYNOMIALS
@@ -762,12 +767,7 @@ proc compensation::hz_pairs {pairs} {
 # Three columns per line: frequency in Hz, real and imaginary part of T.
 
 proc compensation::read_ac {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read loop result: $channel"
-    }
-    set text [read $channel]
-    close $channel
-
+    set text [slurp $path "loop result"]
     set points {}
     set previous ""
     foreach {line_number fields} [records $text $path 3 "frequency real imag"] {

@@ -26,13 +26,6 @@ proc bench::write {path text} {
     close $channel
 }
 
-proc bench::slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ngspice looks for .spiceinit in the folder it runs in; the kit's compact models are loaded there.
 proc bench::spiceinit {dir} {
     set osdi [file join [env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
@@ -50,7 +43,7 @@ proc bench::ngspice {dir name deck} {
     if {[catch {exec sh -c "cd '$dir' && ngspice -b '$path' > '$log' 2>&1"} message]} {
         error "compensation bench: ngspice failed on $name: $message (see $log)"
     }
-    set text [slurp $log]
+    set text [compensation::slurp $log "ngspice log"]
     if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $text line]} {
         error "compensation bench: $name: $line"
     }
@@ -97,8 +90,8 @@ iload vout 0 $load
 # Copies of kholdo and kholdo_core without the compensation network, with v1 and v2 brought out,
 # so that every node of the model can be held and probed. They follow the hand-written levels.
 proc bench::open_levels {} {
-    set core [slurp [file join $::root spice kholdo_core.spice]]
-    set top [slurp [file join $::root spice kholdo.spice]]
+    set core [compensation::slurp [file join $::root spice kholdo_core.spice] "kholdo_core"]
+    set top [compensation::slurp [file join $::root spice kholdo.spice] "kholdo"]
     if {![regsub -line {^xcompensation .*$} $core {} core]} {
         error "compensation bench: kholdo_core has no xcompensation instance"
     }
@@ -262,7 +255,7 @@ proc bench::params_text {p} {
 # LOOP BENCH .AC
 
 proc bench::loop_ac {dir load} {
-    set deck [slurp [file join $::root benches loop.sp]]
+    set deck [compensation::slurp [file join $::root benches loop.sp] "the loop bench"]
     set deck [string map [list {$ROOT} $::root] $deck]
     set lines [split $deck \n]
     set deck "[lindex $lines 0]\n.include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
