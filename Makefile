@@ -16,7 +16,7 @@ NETLISTS := $(patsubst schematic/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists rtl stimulus test tcltest signoff clean
 
-all: netlists rtl stimulus
+all: netlists rtl stimulus layout
 
 # FULL-CHIP STIMULUS
 stimulus: benches/full_chip_stimulus.inc
@@ -52,8 +52,42 @@ $(RTL_DIR)/$(REGISTER).vvp: rtl/$(REGISTER).sv | $(RTL_DIR)
 $(RTL_DIR):
 	mkdir -p $@
 
+# DRAWN CORE
+# Magic leaves rppd's EXTBlock (111/0) out of its GDS, and layout/add_extblock.py puts it back.
+# The schematic for LVS is the core above its four leaves.
+LAYOUT_DIR := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := $(foreach leaf,input_stage gain_stage feedforward compensation,$(NETLIST_DIR)/kholdo_$(leaf).spice)
+
+.PHONY: layout layout-plot
+layout: $(LAYOUT_DIR)/kholdo_core.gds $(LAYOUT_DIR)/kholdo_core.spice
+
+$(LAYOUT_DIR)/kholdo_core.gds: layout/kholdo_core.tcl layout/add_extblock.py | $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/kholdo_core_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kholdo_core.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1
+	@test -s $(LAYOUT_DIR)/kholdo_core_magic.gds || { cat $(LAYOUT_DIR)/magic.log; echo "Magic wrote no GDS"; exit 1; }
+	klayout -b -r layout/add_extblock.py -rd input=$(LAYOUT_DIR)/kholdo_core_magic.gds -rd output=$@
+
+$(LAYOUT_DIR)/kholdo_core.spice: spice/kholdo_core.spice $(CORE_LEAVES) | $(LAYOUT_DIR)
+	cat spice/kholdo_core.spice $(CORE_LEAVES) > $@
+
+layout-plot: doc/kholdo_core_layout.png
+
+doc/kholdo_core_layout.png: $(LAYOUT_DIR)/kholdo_core.gds layout/plot.py
+	klayout -b -r layout/plot.py -rd input=$< -rd output=$@
+
+$(LAYOUT_DIR):
+	mkdir -p $@
+
+# OWN LAYOUT RULES
+PYTHON_EXE ?= python3
+
+.PHONY: rules
+rules: $(BUILD)/layout/kholdo_core.gds
+	$(PYTHON_EXE) rules/layout_rules.py $< kholdo_core
+
 # TESTS
-test: all tcltest signoff
+test: all tcltest rules signoff
 
 tcltest:
 	tclsh tests/all.tcl
@@ -64,6 +98,18 @@ signoff: all
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
+
+# CROSSINGS
+# Run once outside CI. A missed row still gives its table, doc/crossings_runs.md, which lists every run.
+CROSSING_BENCHES := loop load_step supply_rejection enable power_up line_step level_shifter mode_logic test_switches
+CROSSING_CORNERS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' design/crossings.toml | paste -sd, -)
+
+.PHONY: crossings
+crossings: all
+	-signoff sim design/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
+	tclsh design/crossings_table.tcl $(BUILD)/crossings/spec/values.csv signoff/kholdo.limits.toml signoff/kholdo.toml > doc/crossings_runs.md.tmp
+	{ echo "<!-- written by make crossings (design/crossings_table.tcl) from build/crossings/spec/values.csv -->"; cat doc/crossings_runs.md.tmp; } > doc/crossings_runs.md
+	rm -f doc/crossings_runs.md.tmp
 
 clean:
 	rm -rf $(BUILD)

@@ -1,29 +1,12 @@
 * KHOLDO settling after enable into a resistive load of 1.2 V over iload
-.include $ROOT/spice/kholdo_core.spice
-.include $ROOT/spice/kholdo.spice
-
-.param iload=5m target=1.2 settle_from=5u flat_window=10u
-
 xdut vin 0 vout tap tap vref atest dvdd en pass_on atest_on power_down kholdo
+.include $ROOT/benches/frame.inc
 
-* SUPPLIES AND REFERENCE
-vsupply vin_source 0 {vdd}
-rsupply vin_source vin 1
-vdigital dvdd 0 {dvdd}
-vreference vref_source 0 0.6
-rreference vref_source vref 1k noisy=0
+.param iload=5m enable_at=5u flat_window=10u
+.param steady_enable=0 resistive_load=1 regulating_hint=0
 
-* CONTROLS, REGISTER IN RESET
-ven en_source 0 pwl(0 0 {settle_from} 0 {settle_from+1n} {dvdd})
-ren en_source en 1k
-rpass pass_on 0 1k
-ratest_on atest_on 0 1k
-rdown power_down 0 1k
-rmeter atest 0 100meg
-
-* LOAD
-xload vout 0 cap_cmim w=81.6u l=81.6u m=10
-rload vout 0 {target/iload}
+* EN STEP
+ven en_source 0 pwl(0 0 {enable_at} 0 {enable_at+1n} {dvdd})
 
 .control
 set num_threads=1

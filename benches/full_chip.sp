@@ -1,14 +1,11 @@
 * KHOLDO whole circuit with the test register in d_cosim: regulation and every test mode
-.include $ROOT/spice/kholdo_core.spice
-.include $ROOT/spice/kholdo.spice
 .include $ROOT/benches/full_chip_stimulus.inc
-
 xdut vin 0 vout tap tap vref atest dvdd en pass_on atest_on power_down kholdo
+.include $ROOT/benches/frame.inc
 
-* SUPPLY AND REFERENCE
-rsupply vin_source vin 1
-vreference vref_source 0 0.6
-rreference vref_source vref 1k noisy=0
+* The stimulus drives vin, dvdd, en and the register lines, and the register drives its outputs.
+.param steady_supply=0 steady_dvdd=0 steady_enable=0 register_reset=0 regulating_hint=0
+.param iload=0.1m resistive_load=1
 
 * REGISTER
 * Bench lines reach the register through 1 kohm and 20 fF, its outputs the level shifters through 1 kohm.
@@ -31,16 +28,10 @@ csdo sdo_pin 0 10f
 rpass pass_on_drive pass_on 1k
 ratest_on atest_on_drive atest_on 1k
 rdown power_down_drive power_down 1k
-ren en_source en 1k
 
 * ATEST PIN
-* 10 pF discharged at the start of atest entry, read by a 100 Mohm meter
+* 10 pF discharged at the start of atest entry, read by the frame's 100 Mohm meter
 cpin atest 0 10p
-rmeter atest 0 100meg
-
-* LOAD
-xload vout 0 cap_cmim w=81.6u l=81.6u m=10
-rload vout 0 12k
 
 .control
 set num_threads=1

@@ -8,12 +8,7 @@ namespace eval measure {
 
 # Reads a wrdata table (wr_singlescale, wr_vecnames) with an exact number of columns.
 proc measure::read_table {path columns} {
-    if {![file readable $path]} {
-        error "measure: no table $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path table]
     set rows {}
     set header 1
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -112,8 +107,10 @@ proc measure::loop_gain {voltage_table current_table} {
     return $gain
 }
 
-# Unity-gain frequency and phase margin of a loop gain that is positive at its first frequency.
-# The phase is unwrapped from there; the first fall of |T| through one is the crossover.
+# Unity-gain frequency and phase margin of a loop gain that is above one and positive at its first
+# frequency and below one at its last. The phase is unwrapped from the first frequency. Every crossing
+# of |T| through one counts, rising or falling: the unity-gain frequency is the last crossing, and
+# the phase margin is the smallest over all of them.
 proc measure::margins {gain} {
     set pi [expr {acos(-1.0)}]
     set first [lindex $gain 0 1]
@@ -134,28 +131,45 @@ proc measure::margins {gain} {
         set previous_phase $phase
         lappend unwrapped [list $frequency [expr {log10([cabs $value])}] [expr {$phase * 180 / $pi}]]
     }
-    set result {}
+
+    set crossings {}
     set previous {}
     foreach point $unwrapped {
         if {$previous ne {}} {
             lassign $previous f0 m0 p0
             lassign $point f1 m1 p1
-            if {$m0 > 0.0 && $m1 <= 0.0} {
+            if {($m0 > 0.0) != ($m1 > 0.0)} {
                 set share [expr {$m0 / ($m0 - $m1)}]
-                set ugf [expr {10 ** (log10($f0) + $share * (log10($f1) - log10($f0)))}]
+                set frequency [expr {10 ** (log10($f0) + $share * (log10($f1) - log10($f0)))}]
                 set phase [expr {$p0 + $share * ($p1 - $p0)}]
-                dict set result ugf_hz $ugf
-                dict set result phase_margin_deg [expr {180.0 + $phase}]
-                break
+                lappend crossings [list $frequency [expr {180.0 + $phase}]]
             }
         }
         set previous $point
     }
-    if {![dict exists $result ugf_hz]} {
+    if {$crossings eq {}} {
         error "measure: loop gain never falls through one"
     }
-    dict set result dc_gain_db [expr {20.0 * [lindex $unwrapped 0 1]}]
-    return $result
+    if {[lindex $unwrapped end 1] > 0.0} {
+        error "measure: loop gain is still above one at the last frequency"
+    }
+
+    set worst {}
+    foreach crossing $crossings {
+        set margin [lindex $crossing 1]
+        if {$worst eq {} || $margin < $worst} { set worst $margin }
+    }
+    dict create ugf_hz [lindex $crossings end 0] phase_margin_deg $worst crossings $crossings
+}
+
+# Loop gain in dB at one frequency.
+proc measure::gain_db_at {gain frequency} {
+    set table {}
+    foreach point $gain {
+        lassign $point f value
+        lappend table [list $f {*}$value]
+    }
+    db_at $table $frequency
 }
 
 # Largest |Z| 2 pi f C between two frequencies, for a table of {frequency re im} of the output
@@ -181,8 +195,9 @@ proc measure::db_at {table frequency} {
     foreach row $table {
         lassign $row f re im
         set level [expr {20.0 * log10(hypot($re, $im))}]
-        if {$f == $frequency} { return $level }
-        if {$previous ne {} && $f > $frequency} {
+        if {abs($f - $frequency) <= 1e-9 * $frequency} { return $level }
+        if {$f > $frequency} {
+            if {$previous eq {}} break
             lassign $previous f0 l0
             set share [expr {(log10($frequency) - log10($f0)) / (log10($f) - log10($f0))}]
             return [expr {$l0 + $share * ($level - $l0)}]
@@ -313,17 +328,42 @@ proc measure::integrated_noise {table from to} {
     expr {sqrt($power)}
 }
 
+# SIMULATOR OUTPUT
+
+proc measure::read_file {path what} {
+    if {![file readable $path]} {
+        error "measure: no $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ngspice falls back to a transient search when every operating-point method fails. The point where
+# that search stops can leave a latch undecided or a slow node unsettled, so such a run is refused.
+proc measure::refuse_transient_op {log_text} {
+    if {[regexp -line {^.*\mTransient op\M.*$} $log_text line]} {
+        error "measure: the operating point came from ngspice's transient fallback ([string trim $line])"
+    }
+}
+
+# A value that ngspice's print wrote as "name = value".
+proc measure::printed_value {path name} {
+    foreach line [split [read_file $path "printed values"] \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> key value] && $key eq $name} {
+            return [spice_number $value]
+        }
+    }
+    error "measure: $path prints no $name"
+}
+
 # DECK PARAMETERS
 
 # A bench's times and levels are read from the .param lines of the deck that ran, so the deck
 # stays their one source.
 proc measure::deck_param {deck name} {
-    if {![file readable $deck]} {
-        error "measure: no deck $deck"
-    }
-    set channel [open $deck r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $deck deck]
     set value {}
     foreach line [split $text \n] {
         if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> assignments]} continue

@@ -18,6 +18,27 @@ proc waveform {name} {
     table $name 2
 }
 
+# CHECKS OF A RUN
+
+proc refuse_transient_op {} {
+    measure::refuse_transient_op [measure::read_file [file join $::env(SIGNOFF_DIR) run.log] "simulator log"]
+}
+
+# A regulator that is off, or an operating point left away from regulation, reads little noise,
+# high rejection and little current, so those figures are only taken with vout at its target.
+proc require_regulating {vout} {
+    set target [param target]
+    if {abs($vout - $target) > 0.02 * $target} {
+        error "vout is $vout V, not within 2% of $target V"
+    }
+}
+
+proc operating_vout {} {
+    set vout [measure::printed_value [file join $::env(SIGNOFF_DIR) operating_point.txt] v(vout)]
+    require_regulating $vout
+    figure vout_v $vout
+}
+
 # BENCHES
 
 # The output peaking comes first, since it must be printed even when the loop gain has no margin.
@@ -27,15 +48,18 @@ proc bench_loop {} {
     set margins [measure::margins $gain]
     figure phase_margin_deg [dict get $margins phase_margin_deg]
     figure ugf_khz [expr {[dict get $margins ugf_hz] / 1e3}]
-    figure dc_gain_db [dict get $margins dc_gain_db]
+    figure unity_crossings [llength [dict get $margins crossings]]
+    figure loop_gain_10hz_db [measure::gain_db_at $gain 10.0]
 }
 
 proc bench_noise {} {
+    operating_vout
     set spectrum [waveform noise_spectrum.txt]
     figure vout_uvrms [expr {1e6 * [measure::integrated_noise $spectrum 10 100e3]}]
 }
 
 proc bench_supply_rejection {} {
+    operating_vout
     set response [table supply_response.txt 3]
     figure psrr_1k_db [expr {-[measure::db_at $response 1e3]}]
     figure psrr_100k_db [expr {-[measure::db_at $response 100e3]}]
@@ -49,10 +73,22 @@ proc bench_load_step {} {
     figure undershoot_mv [expr {1e3 * ($before - $low)}]
 }
 
+proc bench_line_step {} {
+    set vout [waveform vout.txt]
+    set from [param measure_from]
+    set to [lindex $vout end 0]
+    figure vout_min_v [measure::minimum $vout $from $to]
+    figure vout_max_v [measure::maximum $vout $from $to]
+}
+
 proc bench_quiescent {} {
     set current [waveform vin_current.txt]
+    set vout [waveform vout.txt]
     set from [param average_from]
     set to [lindex $current end 0]
+    require_regulating [measure::minimum $vout $from $to]
+    require_regulating [measure::maximum $vout $from $to]
+    figure vout_v [measure::average $vout $from $to]
     figure iq_ua [expr {1e6 * [measure::average $current $from $to]}]
 }
 
@@ -64,9 +100,19 @@ proc bench_accuracy {} {
 }
 
 # Settling within 1% of the final value, from en rising or from the end of the input ramp.
-proc bench_settle {vout start} {
+proc settle_figure {vout start} {
     set time [measure::settling $vout $start [param target] 0.02 0.01 [param flat_window]]
     figure settle_us [expr {1e6 * $time}]
+}
+
+proc bench_enable {} {
+    settle_figure [waveform vout.txt] [param enable_at]
+}
+
+proc bench_power_up {} {
+    set vout [waveform vout.txt]
+    figure vout_max_v [measure::maximum $vout 0 [lindex $vout end 0]]
+    settle_figure $vout [expr {[param ramp_start] + [param ramp]}]
 }
 
 proc regulation_error_pct {vout time} {
@@ -128,21 +174,20 @@ proc bench_full_chip {} {
     figure failures $failures
 }
 
+# These decks measure and print their own figures, so only their log is checked here.
+foreach name {register_cosim level_shifter mode_logic test_switches} {
+    proc bench_$name {} {}
+}
+
 set bench [lindex $argv 0]
-switch -- $bench {
-    loop - noise - supply_rejection - load_step - quiescent - accuracy - full_chip {
-        bench_$bench
-    }
-    enable {
-        bench_settle [waveform vout.txt] [param settle_from]
-    }
-    power_up {
-        set vout [waveform vout.txt]
-        figure vout_max_v [measure::maximum $vout 0 [lindex $vout end 0]]
-        bench_settle $vout [expr {[param ramp_start] + [param ramp]}]
-    }
-    default {
-        puts stderr "post.tcl: unknown bench \"$bench\""
-        exit 2
-    }
+if {[lsearch -exact [info procs bench_*] bench_$bench] < 0} {
+    puts stderr "post.tcl: unknown bench \"$bench\""
+    exit 2
+}
+if {[catch {
+    refuse_transient_op
+    bench_$bench
+} message]} {
+    puts stderr "post.tcl: $bench: $message"
+    exit 1
 }

@@ -1,29 +1,12 @@
 * KHOLDO start-up on an input ramp with en high, into a resistive load
-.include $ROOT/spice/kholdo_core.spice
-.include $ROOT/spice/kholdo.spice
-
-.param ramp=1u iload=5m target=1.2 ramp_start=2u flat_window=10u
-
 xdut vin 0 vout tap tap vref atest dvdd en pass_on atest_on power_down kholdo
+.include $ROOT/benches/frame.inc
 
-* SUPPLIES AND REFERENCE
+.param ramp=1u iload=5m ramp_start=2u flat_window=10u
+.param steady_supply=0 resistive_load=1 regulating_hint=0
+
+* INPUT RAMP
 vsupply vin_source 0 pwl(0 0 {ramp_start} 0 {ramp_start+ramp} {vdd})
-rsupply vin_source vin 1
-vdigital dvdd 0 {dvdd}
-vreference vref_source 0 0.6
-rreference vref_source vref 1k noisy=0
-
-* CONTROLS, REGISTER IN RESET
-ven en_source 0 {dvdd}
-ren en_source en 1k
-rpass pass_on 0 1k
-ratest_on atest_on 0 1k
-rdown power_down 0 1k
-rmeter atest 0 100meg
-
-* LOAD
-xload vout 0 cap_cmim w=81.6u l=81.6u m=10
-rload vout 0 {target/iload}
 
 .control
 set num_threads=1

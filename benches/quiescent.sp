@@ -1,34 +1,8 @@
 * KHOLDO quiescent input current with no load, from a transient
-.include $ROOT/spice/kholdo_core.spice
-.include $ROOT/spice/kholdo.spice
-
-.param average_from=20u
-
 xdut vin 0 vout tap tap vref atest dvdd en pass_on atest_on power_down kholdo
+.include $ROOT/benches/frame.inc
 
-* SUPPLIES AND REFERENCE
-vsupply vin_source 0 {vdd}
-rsupply vin_source vin 1
-vdigital dvdd 0 {dvdd}
-vreference vref_source 0 0.6
-rreference vref_source vref 1k noisy=0
-
-* CONTROLS, REGISTER IN RESET
-ven en_source 0 {dvdd}
-ren en_source en 1k
-rpass pass_on 0 1k
-ratest_on atest_on 0 1k
-rdown power_down 0 1k
-rmeter atest 0 100meg
-
-* START
-* The operating point gets a hint of the regulating state, since without it the solution of the whole
-* regulator fails at some corners and falls back to ngspice's transient search.
-.nodeset v(xdut.off)=0 v(xdut.off_b)={vdd} v(xdut.en_h)={vdd} v(xdut.en_hb)=0
-+ v(xdut.pbias)={vdd-1} v(xdut.nbias)=0.8 v(xdut.v1)=0.8 v(xdut.v2)={vdd-1} v(vout)=1.2 v(tap)=0.6
-
-* LOAD
-xload vout 0 cap_cmim w=81.6u l=81.6u m=10
+.param iload=0 average_from=20u
 
 .control
 set num_threads=1
@@ -38,5 +12,6 @@ option method=gear reltol=1e-4
 tran 10n 40u 0 50n
 let vin_current = -i(vsupply)
 wrdata vin_current.txt vin_current
+wrdata vout.txt v(vout)
 .endc
 .end

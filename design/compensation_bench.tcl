@@ -2,6 +2,7 @@
 # model on them, and the model against the loop bench's .ac on the same tap to fb tie
 
 set root [pwd]
+set env(ROOT) $root
 source [file join $root design compensation.tcl]
 source [file join $root benches measure.tcl]
 
@@ -47,9 +48,8 @@ proc bench::ngspice {dir name deck} {
     if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $text line]} {
         error "compensation bench: $name: $line"
     }
-    # An operating point found only by the transient fallback may leave a node unsettled.
-    if {[regexp -line {^.*Transient op started.*$} $text]} {
-        error "compensation bench: $name: the operating point converged only by the transient fallback"
+    if {[catch {measure::refuse_transient_op $text} message]} {
+        error "compensation bench: $name: $message"
     }
     return $text
 }
@@ -57,34 +57,14 @@ proc bench::ngspice {dir name deck} {
 proc bench::prologue {title} {
     set text "* $title\n"
     append text ".include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
-    append text ".include $::root/spice/kholdo_core.spice\n"
     return $text
 }
 
 # SURROUNDINGS OF THE REGULATOR
-# The same sources and load as the loop bench. The operating point gets the loop bench's node set
-# of the regulating state; the admittance deck holds those nodes with sources instead.
+# The regulator benches' frame at one load, with its node set of the regulating state. The
+# admittance deck holds those nodes with sources instead, so it goes without the node set.
 proc bench::surroundings {load {hint 1}} {
-    set text "
-vsupply vin_source 0 {vdd}
-rsupply vin_source vin 1
-vdigital dvdd 0 {dvdd}
-vreference vref_source 0 0.6
-rreference vref_source vref 1k noisy=0
-ven en_source 0 {dvdd}
-ren en_source en 1k
-rpass pass_on 0 1k
-ratest_on atest_on 0 1k
-rdown power_down 0 1k
-rmeter atest 0 100meg
-xload vout 0 cap_cmim w=81.6u l=81.6u m=10
-iload vout 0 $load
-"
-    if {$hint} {
-        append text ".nodeset v(xdut.off)=0 v(xdut.off_b)={vdd} v(xdut.en_h)={vdd} v(xdut.en_hb)=0\n"
-        append text "+ v(xdut.pbias)={vdd-1} v(xdut.nbias)=0.8 v(xdut.v1)=0.8 v(xdut.v2)={vdd-1} v(vout)=1.2 v(tap)=0.6\n"
-    }
-    return $text
+    return ".include $::root/benches/frame.inc\n.param iload=$load regulating_hint=$hint\n"
 }
 
 # Copies of kholdo and kholdo_core without the compensation network, with v1 and v2 brought out,
@@ -111,7 +91,6 @@ proc bench::open_levels {} {
 
 proc bench::operating_point {dir load} {
     set deck [prologue "operating point at $load A"]
-    append deck ".include $::root/spice/kholdo.spice\n"
     append deck "xdut vin 0 vout tap tap vref atest dvdd en pass_on atest_on power_down kholdo\n"
     append deck [surroundings $load]
     append deck ".control\nop\n"
@@ -256,7 +235,6 @@ proc bench::params_text {p} {
 
 proc bench::loop_ac {dir load} {
     set deck [compensation::slurp [file join $::root benches loop.sp] "the loop bench"]
-    set deck [string map [list {$ROOT} $::root] $deck]
     set lines [split $deck \n]
     set deck "[lindex $lines 0]\n.include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
     append deck [join [lrange $lines 1 end] \n]

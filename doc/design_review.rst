@@ -5,8 +5,10 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. They worked concrete cases through it and reported
 the faults below, each with a failing case. The plan was fixed and no limit of
 the specification was eased. A second reading of the plan added cases S1 and
-S2, and the first transistor circuit added cases C1 to C4, which changed the
-plan in the same way.
+S2, and the first transistor circuit added cases C1 to C5, which changed the
+plan in the same way. The first circuit was then reviewed by reading its
+netlists and by runs outside the corners (F1 to M3), and the plan for the
+drawn core and the model was reviewed before the layout (L1 to L4).
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +141,95 @@ plan in the same way.
      - The soft start's timing capacitor is tied to vin, so a fast vin ramp
        starts it as enable does.
      - project row ``power_up_overshoot``
+   * - F1
+     - Regulating at 0 or 5 mA, vin steps 2.0 to 3.6 V. The soft start's
+       timing capacitor on vin fires it again, and vout falls to 0.57 V with
+       a 1 us rise and to 0.92 V with a 5 us rise at tt.
+     - serious
+     - An arming latch in the soft start. It powers up armed (two small MIM
+       capacitors skew it), is re-armed in power down, and is disarmed once
+       vout is up and the ramp has decayed. While disarmed, MKICK leaves the
+       timing capacitor's vin side open. The enable path is unchanged and the
+       latch draws no current in either state. With 5 us edges vout now stays
+       within 1.149 to 1.253 V at every corner.
+     - project rows ``line_step_low`` and ``line_step_high`` (0 and 5 mA,
+       every corner); fault ``soft_start_cap_to_vin``; ``power_up`` and
+       ``power_up_overshoot`` still met
+   * - F2
+     - Regulating at 5 mA, vin falls 3.6 to 2.0 V in 1 us. v2 follows vin
+       through the pass gate, Cm2 draws about 15 mA from vout, and vout dips
+       to 0.36 V at tt and 0.15 V at slow_cold, then overshoots to 1.44 V.
+     - moderate
+     - No fix. The specification sets no line-transient edge, and with 5 us
+       edges the output holds the line-step rows. A faster v2 driver would
+       cost quiescent current that the 4 uA margin does not have. The 1 us
+       figures go into the datasheet's line-transient entry.
+     - one recorded run at tt and slow_cold (``doc/failures.md``, line step
+       with 1 us edges)
+   * - F3
+     - At 5 mA, vin held at 1.3 V and raised to 3.6 V in 10 us: the wound-up
+       loop lets vout reach 1.54 V at tt and 1.63 V at slow_cold.
+     - moderate
+     - No fix. vin under 2.0 V is outside the specification, and production
+       test raises vin from 1.3 V with en low, as the full-chip sequence
+       does. The datasheet states the sequence.
+     - one recorded run at tt and slow_cold (``doc/failures.md``, dropout
+       recovery)
+   * - M1
+     - With en held low the quiescent bench printed 0.0007 uA, and a dead
+       regulator would equally pass the noise and supply-rejection rows.
+     - moderate
+     - The noise, supply-rejection and quiescent benches print vout and
+       refuse a figure unless it lies within 2% of 1.2 V. Every bench refuses
+       a run whose log shows ngspice's transient fallback for the operating
+       point.
+     - tests/post.test (noise-2, noise-3, quiescent-2, quiescent-3,
+       fallback-1 to fallback-4); tests/measure.test
+       (refuse_transient_op-1); tests/compensation_bench.test (ngspice-1)
+   * - M2
+     - ``dc_gain_db`` was the loop gain at 10 Hz, where the gain still falls.
+     - minor
+     - Renamed ``loop_gain_10hz_db``.
+     - tests/post.test (loop-1)
+   * - M3
+     - The loop measurement stopped at the first unity crossing.
+     - minor
+     - Every crossing is found. The unity-gain frequency is the last and the
+       phase margin the worst over all of them.
+     - tests/measure.test (margins-5 to margins-8, three crossings with the
+       worst margin first and last)
+   * - L1
+     - Once kholdo_core is simulated from its layout, a fault patched into
+       its hand-written SPICE is no longer simulated, so the Rm2-Cm2 slip
+       would pass unseen.
+     - serious
+     - The slip is now the layout fault (Cm2 wired to v1 in the layout
+       script). The circuit fault sits in a leaf that stays schematic: the
+       soft start's timing capacitor tied straight to vin.
+     - fault ``cm2_to_v1_layout`` (lvs, drawn-core configuration); fault
+       ``soft_start_cap_to_vin`` (``line_step_low``)
+   * - L2
+     - With the core drawn, the compensation bench would lose the four leaf
+       subcircuits that it simulates alone.
+     - serious
+     - The four leaves stay listed beside the drawn core. The compensation
+       bench simulates them alone, so its figures are the schematic's.
+     - ``compensation_phase_agreement``, ``compensation_ugf_agreement``,
+       ``compensation_damping``
+   * - L3
+     - The schematic put the MIM top plate on vout, and the kit's Magic
+       procedure clamps a cap_cmim to 30 um a side, so LVS would fail.
+     - serious
+     - The top plates (n1, n2) come first and the bottom plates sit on vout.
+       Cm1 and Cm2 are 25 and 7 units of 30 um. The rows were run again at
+       every corner.
+     - ``lvs`` and ``undershoot_extracted_core`` (drawn-core configuration);
+       every row of the models configuration on the extracted core
+   * - L4
+     - A square-law pass device in the model misses either gm at the start
+       of the load step or the gate swing by a third.
+     - serious
+     - The model will use I = Is ln²(1 + exp((Vsg - Vt)/(2 n UT))) fitted to
+       a DC sweep of the pass device. The model is not written yet and stands
+       in the pending list.
+     - ``model_agreement`` (pending)

@@ -7,6 +7,7 @@ E {}
 T {kholdo_soft_start: RC-timed current source into tap at enable (precharged RC, degenerated NMOS, PMOS mirror 1:4) and output discharge in power down} -200 -600 0 0 0.3 0.3 {}
 T {In power down the ramp node is held at vin. At enable it decays through RRAMP, so MSINK and the mirror push a falling current into tap: the loop sees vout as too high and raises it as the current dies away, with no windup of the first stage.} -200 -560 0 0 0.25 0.25 {}
 T {In regulation the ramp node sits at vss through RRAMP and MSW, so the block is off with a defined operating point.} -200 -530 0 0 0.25 0.25 {}
+T {The vin trigger is armed at power-up and in power down, and disarmed by the latch once vout is up and the ramp has decayed. The latch draws nothing in either state.} -200 -500 0 0 0.25 0.25 {}
 C {iopin.sym} -160 -460 0 0 {name=p1 lab=vin}
 C {iopin.sym} -160 -430 0 0 {name=p2 lab=vss}
 C {ipin.sym} -160 -400 0 0 {name=p3 lab=off}
@@ -31,8 +32,14 @@ C {lab_pin.sym} 20 140 0 0 {name=l10 lab=vss}
 T {opens RRAMP in power down, so the precharge draws nothing} 40 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CRAMP model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l11 lab=ramp}
-C {lab_pin.sym} 300 30 0 0 {name=l12 lab=vin}
-T {6 pF to vin, so a fast vin ramp lifts the ramp node and starts the block as enable does} 320 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 30 0 0 {name=l12 lab=kick}
+T {6 pF to vin through MKICK, so a fast vin ramp lifts the ramp node and starts the block as enable does} 320 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=MKICK l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 170 0 0 {name=l35 lab=vin}
+C {lab_pin.sym} 280 200 0 0 {name=l36 lab=disarmed}
+C {lab_pin.sym} 320 230 0 0 {name=l37 lab=kick}
+C {lab_pin.sym} 320 200 0 0 {name=l38 lab=vin}
+T {opens once regulation is reached, so a later vin step no longer reaches the ramp node; 22 uA for a 1 us ramp to 3.6 V} 340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MSINK l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=gate}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=ramp}
@@ -67,3 +74,62 @@ C {lab_pin.sym} 1280 140 0 0 {name=l32 lab=off}
 C {lab_pin.sym} 1320 170 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 1320 140 0 0 {name=l34 lab=vss}
 T {holds vout low in power down: sinks what the pass device lets through before v2 catches up with a fast vin ramp} 1340 90 0 0 0.2 0.2 {}
+T {ARMING LATCH} 1700 -650 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -400 0 0 {name=MLATCH_PA l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -430 0 0 {name=l39 lab=vin}
+C {lab_pin.sym} 1680 -400 0 0 {name=l40 lab=disarmed}
+C {lab_pin.sym} 1720 -370 0 0 {name=l41 lab=armed}
+C {lab_pin.sym} 1720 -400 0 0 {name=l42 lab=vin}
+T {weak, so the set path wins} 1740 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -250 0 0 {name=MLATCH_NA l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -280 0 0 {name=l43 lab=armed}
+C {lab_pin.sym} 1680 -250 0 0 {name=l44 lab=disarmed}
+C {lab_pin.sym} 1720 -220 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1720 -250 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -400 0 0 {name=MLATCH_PB l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -430 0 0 {name=l47 lab=vin}
+C {lab_pin.sym} 1980 -400 0 0 {name=l48 lab=armed}
+C {lab_pin.sym} 2020 -370 0 0 {name=l49 lab=disarmed}
+C {lab_pin.sym} 2020 -400 0 0 {name=l50 lab=vin}
+T {weak, so MARM wins} 2040 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -250 0 0 {name=MLATCH_NB l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -280 0 0 {name=l51 lab=disarmed}
+C {lab_pin.sym} 1980 -250 0 0 {name=l52 lab=armed}
+C {lab_pin.sym} 2020 -220 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 2020 -250 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2300 -400 0 0 {name=CARMED model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 -430 0 0 {name=l55 lab=armed}
+C {lab_pin.sym} 2300 -370 0 0 {name=l56 lab=vin}
+T {about 60 fF each: armed follows a fast vin ramp and disarmed stays low, so the latch powers up armed} 2320 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -250 0 0 {name=CDISARMED model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 -280 0 0 {name=l57 lab=disarmed}
+C {lab_pin.sym} 2300 -220 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -50 0 0 {name=MARM l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -80 0 0 {name=l59 lab=disarmed}
+C {lab_pin.sym} 1980 -50 0 0 {name=l60 lab=off}
+C {lab_pin.sym} 2020 -20 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 2020 -50 0 0 {name=l62 lab=vss}
+T {re-arms in power down} 2040 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -50 0 0 {name=MSET_VOUT l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -80 0 0 {name=l63 lab=armed}
+C {lab_pin.sym} 1680 -50 0 0 {name=l64 lab=vout}
+C {lab_pin.sym} 1720 -20 0 0 {name=l65 lab=set_mid}
+C {lab_pin.sym} 1720 -50 0 0 {name=l66 lab=vss}
+T {disarms once vout is up} 1740 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 0 {name=MSET_RAMP l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 70 0 0 {name=l67 lab=set_mid}
+C {lab_pin.sym} 1680 100 0 0 {name=l68 lab=decayed}
+C {lab_pin.sym} 1720 130 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 1720 100 0 0 {name=l70 lab=vss}
+T {and only once the ramp has decayed, so the soft-start current is never cut off early} 1740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -50 0 0 {name=MDECAYED_P l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -80 0 0 {name=l71 lab=vin}
+C {lab_pin.sym} 2280 -50 0 0 {name=l72 lab=ramp}
+C {lab_pin.sym} 2320 -20 0 0 {name=l73 lab=decayed}
+C {lab_pin.sym} 2320 -50 0 0 {name=l74 lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 100 0 0 {name=MDECAYED_N l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 70 0 0 {name=l75 lab=decayed}
+C {lab_pin.sym} 2280 100 0 0 {name=l76 lab=ramp}
+C {lab_pin.sym} 2320 130 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 2320 100 0 0 {name=l78 lab=vss}
+T {skewed inverter: decayed rises only once the ramp is near the NMOS threshold, where MSINK is off} 2340 50 0 0 0.2 0.2 {}

@@ -65,6 +65,16 @@ test open_levels-1 {the copies without the network keep every other instance} -b
     list [regexp -line {^xcompensation } $text] [regexp -line {^\.subckt kholdo_open .* v1 v2$} $text] [regexp -line {^xcore .* kholdo_core_open$} $text] [regexp -line {^xfeedforward } $text]
 } -result {0 1 1 1}
 
+test ngspice-1 {a run whose operating point came from the transient fallback is refused} -body {
+    set dir [file join [temporaryDirectory] fallback]
+    file mkdir $dir
+    set deck [compensation::slurp [file join $::root tests cases transient_fallback.sp] "test deck"]
+    set refused [catch {bench::ngspice $dir fallback $deck} message]
+    set normal [catch {bench::ngspice $dir normal [regsub -line {^\.option .*$} $deck {}]}]
+    file delete -force $dir
+    list $refused [string match "*: fallback: measure: the operating point came from ngspice's transient fallback*" $message] $normal
+} -result {1 1 0}
+
 test env-1 {a missing simulator setting fails} -body {
     unset -nocomplain ::env(SIGNOFF_HEADER)
     bench::env SIGNOFF_HEADER

@@ -38,6 +38,50 @@ proc two_pole_margin {a0 p1 p2} {
     list $f [expr {180 - (atan($f / $p1) + atan($f / $p2)) * 180 / acos(-1)}]
 }
 
+# Loop gain A0 prod(1 + s/z) / prod(1 + s/p) on the same grid.
+proc rational_gain {a0 zeros poles} {
+    set gain {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set f [expr {10 ** (1 + $k * 0.02)}]
+        set value [list $a0 0.0]
+        foreach z $zeros { set value [measure::cmul $value [list 1.0 [expr {$f / $z}]]] }
+        foreach p $poles { set value [measure::cdiv $value [list 1.0 [expr {$f / $p}]]] }
+        lappend gain [list $f $value]
+    }
+    return $gain
+}
+
+# Closed form of the same loop: every frequency where |T| = 1, by bisection between the points of a
+# fine scan, with the margin 180 plus the sum of the zero angles less the pole angles.
+proc rational_crossings {a0 zeros poles} {
+    set magnitude [list apply {{a0 zeros poles f} {
+        set m $a0
+        foreach z $zeros { set m [expr {$m * hypot(1, $f / $z)}] }
+        foreach p $poles { set m [expr {$m / hypot(1, $f / $p)}] }
+        expr {$m > 1.0}
+    }} $a0 $zeros $poles]
+    set crossings {}
+    set previous {}
+    for {set k 0} {$k <= 8000} {incr k} {
+        set f [expr {10 ** (1 + $k * 0.001)}]
+        set above [{*}$magnitude $f]
+        if {$previous ne {} && $above != [lindex $previous 1]} {
+            set low [lindex $previous 0]
+            set high $f
+            for {set i 0} {$i < 60} {incr i} {
+                set middle [expr {sqrt($low * $high)}]
+                if {[{*}$magnitude $middle] == [lindex $previous 1]} { set low $middle } else { set high $middle }
+            }
+            set angle 0.0
+            foreach z $zeros { set angle [expr {$angle + atan($low / $z)}] }
+            foreach p $poles { set angle [expr {$angle - atan($low / $p)}] }
+            lappend crossings [list $low [expr {180 + $angle * 180 / acos(-1)}]]
+        }
+        set previous [list $f $above]
+    }
+    return $crossings
+}
+
 # TABLES
 
 test read_table-1 {reads a wrdata table with its header} -body {
@@ -80,9 +124,11 @@ test tian-1 {the two probe runs give the loaded return ratio -H/(1 + Z Y)} -body
 
 test margins-1 {a two-pole loop gives its textbook margin and crossover} -body {
     lassign [two_pole_margin 1000.0 1e3 1e6] ugf pm
-    set result [measure::margins [two_pole_gain 1000.0 1e3 1e6]]
-    list [near [dict get $result phase_margin_deg] $pm 0.2] [near [dict get $result ugf_hz] $ugf [expr {0.005 * $ugf}]] [near [dict get $result dc_gain_db] 60.0 0.01]
-} -result {1 1 1}
+    set gain [two_pole_gain 1000.0 1e3 1e6]
+    set result [measure::margins $gain]
+    list [near [dict get $result phase_margin_deg] $pm 0.2] [near [dict get $result ugf_hz] $ugf [expr {0.005 * $ugf}]] \
+        [llength [dict get $result crossings]] [near [measure::gain_db_at $gain 10.0] 60.0 0.01]
+} -result {1 1 1 1}
 
 test margins-2 {twice the gain moves the margin by more than the tolerance} -body {
     set single [dict get [measure::margins [two_pole_gain 1000.0 1e3 1e6]] phase_margin_deg]
@@ -101,6 +147,52 @@ test margins-3 {a loop gain of the wrong sign fails} -body {
 test margins-4 {a loop gain that never crosses one fails} -body {
     measure::margins [lrange [two_pole_gain 1000.0 1e3 1e6] 0 50]
 } -returnCodes error -match glob -result {*never falls through one}
+
+# Falls through one near 108 kHz, rises again near 1.5 MHz over a double zero, and falls for good
+# near 61 MHz over a double pole, where the margin is the worst of the three.
+set worst_last {1000.0 {400e3 400e3} {100 10e6 10e6}}
+
+# Three zeros and an extra pole below the first crossover: the first crossing is the worst.
+set worst_first {1000.0 {150e3 200e3 300e3} {100 50e3 10e6 10e6}}
+
+proc margins_against_closed_form {loop} {
+    set expected [rational_crossings {*}$loop]
+    set result [measure::margins [rational_gain {*}$loop]]
+    set worst [lindex [lsort -real -index 1 $expected] 0 1]
+    set last [lindex $expected end 0]
+    set found [dict get $result crossings]
+    set matched [expr {[llength $found] == [llength $expected]}]
+    foreach crossing $found reference $expected {
+        if {![near [lindex $crossing 0] [lindex $reference 0] [expr {0.005 * [lindex $reference 0]}]] ||
+            ![near [lindex $crossing 1] [lindex $reference 1] 0.2]} {
+            set matched 0
+        }
+    }
+    list [llength $expected] $matched [near [dict get $result ugf_hz] $last [expr {0.005 * $last}]] \
+        [near [dict get $result phase_margin_deg] $worst 0.2]
+}
+
+test margins-5 {three crossings: the last is the crossover, the worst of all the margin} -body {
+    margins_against_closed_form $worst_last
+} -result {3 1 1 1}
+
+test margins-6 {three crossings with the worst margin first, for the other order} -body {
+    margins_against_closed_form $worst_first
+} -result {3 1 1 1}
+
+test margins-7 {the worst margin is at the last crossing in one loop and at the first in the other} -body {
+    set margins {}
+    foreach loop [list $worst_last $worst_first] {
+        set crossings [rational_crossings {*}$loop]
+        lappend margins [expr {[lindex $crossings end 1] < [lindex $crossings 0 1]}]
+    }
+    set margins
+} -result {1 0}
+
+test margins-8 {a loop gain still above one at the last frequency fails} -body {
+    set gain [rational_gain {*}$worst_last]
+    measure::margins [lrange $gain 0 300]
+} -returnCodes error -match glob -result {*still above one at the last frequency}
 
 test peaking-1 {a bare capacitor reads one, and the largest of unequal values wins in either order} -body {
     set c 100e-12
@@ -123,6 +215,10 @@ test db_at-1 {interpolates on log frequency} -body {
 
 test db_at-2 {a frequency outside the table fails} -body {
     measure::db_at {{1e3 0.1 0.0} {1e5 0.001 0.0}} 1e6
+} -returnCodes error -match glob -result {*outside the table}
+
+test db_at-3 {a frequency below the table fails rather than being extrapolated} -body {
+    measure::db_at {{1e3 0.1 0.0} {1e5 0.001 0.0}} 1e2
 } -returnCodes error -match glob -result {*outside the table}
 
 # WAVEFORMS
@@ -180,6 +276,38 @@ test noise-1 {white density integrates to density times the root of the band} -b
 test noise-2 {a spectrum that misses the band fails} -body {
     measure::integrated_noise {{100 1e-7} {1000 1e-7}} 10 100e3
 } -returnCodes error -match glob -result {*does not cover*}
+
+# SIMULATOR OUTPUT
+
+# ngspice's own log of an operating point that it found only by the transient fallback, and of the
+# same deck with its normal methods.
+proc ngspice_log {name {fallback 1}} {
+    set deck [measure::read_file [file join [testsDirectory] cases transient_fallback.sp] deck]
+    if {!$fallback} {
+        regsub -line {^\.option .*$} $deck {} deck
+    }
+    set path [write_file $name.sp $deck]
+    catch {exec ngspice -b $path 2>@1} log
+    return $log
+}
+
+test refuse_transient_op-1 {the log of a transient fallback is refused, and the normal log is not} -body {
+    set refused [catch {measure::refuse_transient_op [ngspice_log fallback]} message]
+    list $refused [string match "*transient fallback (Note: Transient op started)" $message] \
+        [catch {measure::refuse_transient_op [ngspice_log normal 0]}]
+} -result {1 1 0}
+
+test printed_value-1 {reads one value of ngspice's print} -body {
+    measure::printed_value [write_file printed.txt "v(vout) = 1.1999931363e+00\nv(tap) = 6.0e-01\n"] v(tap)
+} -result 0.6
+
+test printed_value-2 {a value that is not printed fails} -body {
+    measure::printed_value [write_file printed2.txt "v(tap) = 6.0e-01\n"] v(vout)
+} -returnCodes error -match glob -result {*prints no v(vout)}
+
+test printed_value-3 {a garbled value fails} -body {
+    measure::printed_value [write_file printed3.txt "v(vout) = nan\n"] v(vout)
+} -returnCodes error -match glob -result {*not a number "nan"}
 
 # DECK PARAMETERS
 

@@ -2,6 +2,24 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
+
+# The logs come from ngspice itself, on a deck whose operating point is forced into the transient
+# fallback and on the same deck with its normal methods.
+proc ngspice_log {fallback} {
+    set channel [open [file join $::root tests cases transient_fallback.sp] r]
+    set deck [read $channel]
+    close $channel
+    if {!$fallback} {
+        regsub -line {^\.option .*$} $deck {} deck
+    }
+    set path [makeFile $deck [expr {$fallback ? "fallback.sp" : "normal.sp"}]]
+    catch {exec ngspice -b $path 2>@1} log
+    return $log
+}
+
+set fallback_log [ngspice_log 1]
+set normal_log [ngspice_log 0]
 
 # A full-chip record with a known answer: every check passes, and the settling after the last
 # normal frame is an exponential of 1 us, so it reads 1 us times ln 100.
@@ -15,6 +33,9 @@ proc full_chip_record {dir {changes {}}} {
     }
     close $source
     close $params
+    set log [open [file join $dir run.log] w]
+    puts -nonewline $log $::normal_log
+    close $log
 
     set vout {}
     set vin {}
@@ -112,11 +133,223 @@ test full_chip-6 {the pass-on interval, where vout follows vin, is no mode-chang
     list [figure_of $output failures] [figure_of $output mode_change_vout_max_v]
 } -result {0 1.2}
 
+# RUNS OF THE REGULATOR BENCHES
+# A run folder holds what signoff leaves for the post: the deck that ran, ngspice's log and the tables.
+
+set run_folders {}
+
+proc run_folder {name files} {
+    lappend ::run_folders $name
+    set dir [file join [temporaryDirectory] $name]
+    file delete -force $dir
+    file mkdir $dir
+    dict for {file text} $files {
+        set channel [open [file join $dir $file] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $dir
+}
+
+proc printed_vout {vout} {
+    format "v(vout) = %.10e\n" $vout
+}
+
+# A flat 100 nV/rtHz spectrum from 10 Hz to 100 kHz, which integrates to 31.6 uVrms.
+proc noise_run {name vout {log {}}} {
+    if {$log eq {}} { set log $::normal_log }
+    set spectrum "frequency onoise_spectrum\n"
+    for {set k 0} {$k <= 160} {incr k} {
+        append spectrum [format "%.10e 1e-7\n" [expr {10 ** (1 + $k * 0.025)}]]
+    }
+    run_folder $name [dict create run.sp "* noise\n.param target=1.2\n" run.log $log \
+        operating_point.txt [printed_vout $vout] noise_spectrum.txt $spectrum]
+}
+
+# The output follows the input 60 dB down at 1 kHz and 30 dB down at 100 kHz.
+proc supply_run {name vout} {
+    set response "frequency v(vout) v(vout)\n100 1e-3 0\n1000 1e-3 0\n1e5 0.0316227766 0\n1e6 0.1 0\n"
+    run_folder $name [dict create run.sp "* supply rejection\n.param target=1.2\n" run.log $::normal_log \
+        operating_point.txt [printed_vout $vout] supply_response.txt $response]
+}
+
+# 96 uA drawn throughout, with vout at a level that can move between two times.
+proc quiescent_run {name vout {from 0} {to 0} {level 0}} {
+    set current "time vin_current\n"
+    set output "time v(vout)\n"
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 1e-7}]
+        set v [expr {$t >= $from && $t < $to ? $level : $vout}]
+        append current "$t 96e-6\n"
+        append output "$t $v\n"
+    }
+    run_folder $name [dict create run.sp "* quiescent\n.param target=1.2 iload=0 average_from=20u\n" \
+        run.log $::normal_log vin_current.txt $current vout.txt $output]
+}
+
+test noise-1 {a regulating run gives its noise and output} -body {
+    set output [post [noise_run noise_good 1.2] noise]
+    list [format %.2f [figure_of $output vout_uvrms]] [figure_of $output vout_v]
+} -result {31.62 1.2}
+
+test noise-2 {a regulator that is off gives no noise figure} -body {
+    set output [post [noise_run noise_off 0.0007] noise]
+    list [figure_of $output vout_uvrms] [string match "*vout is 0.0007 V, not within 2% of 1.2 V*" $output]
+} -result {{no vout_uvrms} 1}
+
+test noise-3 {the 2% band: 1.22 V is taken and 1.23 V refused} -body {
+    list [figure_of [post [noise_run noise_inside 1.22] noise] vout_v] \
+        [figure_of [post [noise_run noise_outside 1.23] noise] vout_uvrms]
+} -result {1.22 {no vout_uvrms}}
+
+test supply_rejection-1 {a regulating run gives its rejection} -body {
+    set output [post [supply_run supply_good 1.2] supply_rejection]
+    list [format %.2f [figure_of $output psrr_1k_db]] [format %.2f [figure_of $output psrr_100k_db]]
+} -result {60.00 30.00}
+
+test supply_rejection-2 {an output below its target gives no rejection figure} -body {
+    set output [post [supply_run supply_low 1.15] supply_rejection]
+    list [figure_of $output psrr_1k_db] [string match "*vout is 1.15 V*" $output]
+} -result {{no psrr_1k_db} 1}
+
+test quiescent-1 {a regulating run gives its current} -body {
+    set output [post [quiescent_run quiescent_good 1.2] quiescent]
+    list [format %.3f [figure_of $output iq_ua]] [figure_of $output vout_v]
+} -result {96.000 1.2}
+
+test quiescent-2 {with en held low the current is refused} -body {
+    set output [post [quiescent_run quiescent_off 0.0] quiescent]
+    list [figure_of $output iq_ua] [string match "*vout is 0.0 V*" $output]
+} -result {{no iq_ua} 1}
+
+test quiescent-3 {a dip out of the band inside the averaging window is refused} -body {
+    figure_of [post [quiescent_run quiescent_dip 1.2 30e-6 31e-6 1.1] quiescent] iq_ua
+} -result {no iq_ua}
+
+test quiescent-4 {a dip before the averaging window is not} -body {
+    format %.3f [figure_of [post [quiescent_run quiescent_early 1.2 5e-6 6e-6 0.0] quiescent] iq_ua]
+} -result 96.000
+
+# Probe tables of the two-pole loop 1000 / ((1 + s/1 kHz)(1 + s/1 MHz)) seen through a probe
+# loaded by Z = 1 ohm and Y = 1 mS, and a bare 100 pF on the output. By closed form the loop
+# crosses one at 786 kHz with 51.9 degrees of margin.
+proc loop_run {name} {
+    set z {1.0 0.0}
+    set y {1e-3 0.0}
+    set zy [measure::cmul $z $y]
+    set voltage "frequency v(tap) v(tap)\n"
+    set current "frequency probe_current probe_current\n"
+    set impedance "frequency v(vout) v(vout)\n"
+    for {set k 0} {$k <= 320} {incr k} {
+        set f [expr {10 ** (1 + $k * 0.025)}]
+        set gain [measure::cdiv {1000.0 0.0} [measure::cmul [list 1.0 [expr {$f / 1e3}]] [list 1.0 [expr {$f / 1e6}]]]]
+        set h [measure::cmul {-1.0 0.0} [measure::cmul $gain [measure::cadd {1.0 0.0} $zy]]]
+        set denominator [measure::csub [measure::cadd {1.0 0.0} $zy] $h]
+        set vx [measure::csub [measure::cdiv {1.0 0.0} $denominator] {1.0 0.0}]
+        set ip [measure::cdiv $zy $denominator]
+        append voltage [format "%.12e %.12e %.12e\n" $f {*}$vx]
+        append current [format "%.12e %.12e %.12e\n" $f {*}$ip]
+        append impedance [format "%.12e 0 %.12e\n" $f [expr {-1.0 / (2 * acos(-1) * $f * 100e-12)}]]
+    }
+    run_folder $name [dict create run.sp "* loop\n.param iload=5m\n.param load_capacitance=100p\n" run.log $::normal_log \
+        loop_voltage.txt $voltage loop_current.txt $current output_impedance.txt $impedance]
+}
+
+test loop-1 {the loop bench names the gain at its first frequency for what it is} -body {
+    set output [post [loop_run loop_good] loop]
+    list [format %.3f [figure_of $output output_peaking]] [format %.1f [figure_of $output phase_margin_deg]] \
+        [figure_of $output unity_crossings] [format %.2f [figure_of $output loop_gain_10hz_db]] [figure_of $output dc_gain_db]
+} -result {1.000 51.9 1 60.00 {no dc_gain_db}}
+
+# TRANSIENT FALLBACK
+# Every bench of the configuration with a deck runs post.tcl under its own name, and its post
+# refuses a run whose log shows the fallback. The compensation bench checks its own runs.
+
+proc configured_benches {} {
+    set channel [open [file join $::root signoff kholdo.toml] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set benches {}
+    set entry {}
+    set inside 0
+    foreach line [concat $lines {{[end]}}] {
+        if {[string match {\[*} $line]} {
+            if {$inside} { lappend benches $entry }
+            set inside [expr {[string trim $line] eq {[[bench]]}}]
+            set entry {}
+        } elseif {$inside && [regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
+            dict set entry $key $value
+        }
+    }
+    return $benches
+}
+
+test fallback-1 {every deck bench has a post of post.tcl under its own name} -body {
+    set wrong {}
+    set count 0
+    foreach entry [configured_benches] {
+        if {[dict exists $entry command]} continue
+        incr count
+        set name [dict get $entry name]
+        if {![dict exists $entry post] || [dict get $entry post] ne "tclsh benches/post.tcl $name"} {
+            lappend wrong $name
+        }
+    }
+    # the 14 deck benches of the configuration, so that a file the reader misses cannot pass
+    list [expr {$count >= 14}] $wrong
+} -result {1 {}}
+
+test fallback-2 {every deck bench refuses a run from the transient fallback} -body {
+    set accepted {}
+    foreach entry [configured_benches] {
+        if {[dict exists $entry command]} continue
+        set name [dict get $entry name]
+        set output [post [run_folder fallback_$name [dict create run.log $fallback_log]] $name]
+        if {![string match "*$name: measure: the operating point came from ngspice's transient fallback*" $output]} {
+            lappend accepted $name
+        }
+    }
+    set accepted
+} -result {}
+
+test fallback-3 {the same noise run with the fallback in its log is refused} -body {
+    figure_of [post [noise_run noise_fallback 1.2 $fallback_log] noise] vout_uvrms
+} -result {no vout_uvrms}
+
+test fallback-4 {a bench that prints its own figures passes a normal log and fails a missing one} -body {
+    set dir [run_folder cosim_normal [dict create run.log $normal_log]]
+    set ::env(SIGNOFF_DIR) $dir
+    set normal [catch {exec tclsh [file join $::root benches post.tcl] register_cosim 2>@1}]
+    file delete [file join $dir run.log]
+    set missing [catch {exec tclsh [file join $::root benches post.tcl] register_cosim 2>@1} output]
+    list $normal $missing [string match "*no simulator log*" $output]
+} -result {0 1 1}
+
+# FRAME
+# Every regulator deck instantiates xdut, includes the frame right after it, and leaves the
+# frame's fixed elements and the levels above the leaves to the frame.
+
+test frame-1 {every regulator deck stands on the frame} -body {
+    set wrong {}
+    foreach path [lsort [glob [file join $::root benches *.sp]]] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line {^xdut .* kholdo$} $text]} continue
+        if {![regexp -line {^xdut .* kholdo\n\.include \$ROOT/benches/frame\.inc$} $text]
+            || [regexp -line {^\.include .*/spice/} $text]
+            || [regexp -line {^(rsupply|vreference|rreference|ren|rmeter|xload|\.nodeset) } $text]} {
+            lappend wrong [file tail $path]
+        }
+    }
+    set wrong
+} -result {}
+
 test post-1 {an unknown bench fails} -body {
     post [temporaryDirectory] nobench
 } -match glob -result {*unknown bench*}
 
-foreach dir {good low down missing overshoot passon} {
+foreach dir [concat {good low down missing overshoot passon} $run_folders] {
     file delete -force [file join [temporaryDirectory] $dir]
 }
 cleanupTests

@@ -1,0 +1,84 @@
+# Table of every crossing run: reads the values.csv that `signoff sim` leaves and the row limits of
+# the configurations, and prints one Markdown line a run with its verdict against the row's limit.
+# The csv's netlist column is left out, since signoff sim marks every run schematic even where a
+# drawn cell is simulated from its extraction.
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+
+namespace eval crossings {}
+
+proc crossings::slurp {path} {
+    measure::read_file $path file
+}
+
+# Row limits from the [[spec]] tables of TOML files, as a dict of name to {min max}.
+proc crossings::limits {paths} {
+    set limits {}
+    foreach path $paths {
+        set name {}
+        foreach line [split [slurp $path] \n] {
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                set name {}
+                set in_spec [expr {$line eq {[[spec]]}}]
+                continue
+            }
+            if {![info exists in_spec] || !$in_spec} continue
+            if {[regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
+                set name $value
+                dict set limits $name {{} {}}
+            } elseif {[regexp {^(min|max)\s*=\s*(\S+)$} $line -> key value]} {
+                if {$name eq {} || ![string is double -strict $value]} {
+                    error "crossings: $path: cannot read \"$line\""
+                }
+                set pair [dict get $limits $name]
+                lset pair [expr {$key eq "min" ? 0 : 1}] $value
+                dict set limits $name $pair
+            }
+        }
+    }
+    return $limits
+}
+
+proc crossings::verdict {value min max} {
+    if {![string is double -strict $value]} {
+        return "not measured"
+    }
+    if {($min ne {} && $value < $min) || ($max ne {} && $value > $max)} {
+        return missed
+    }
+    return met
+}
+
+proc crossings::table {csv limits} {
+    set lines [split [string trim [slurp $csv]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "crossings: $csv does not start with the expected header"
+    }
+    set out "| row | crossing | figure | unit | limit | verdict |\n|---|---|---|---|---|---|\n"
+    set rows 0
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "crossings: $csv: cannot read \"$line\""
+        }
+        lassign $fields row where value unit
+        if {![dict exists $limits $row]} {
+            error "crossings: no limit for row $row"
+        }
+        lassign [dict get $limits $row] min max
+        set limit [string trim "[expr {$min ne {} ? "at least $min" : ""}] [expr {$max ne {} ? "at most $max" : ""}]"]
+        append out "| $row | $where | $value | $unit | $limit | [verdict $value $min $max] |\n"
+        incr rows
+    }
+    if {$rows == 0} {
+        error "crossings: $csv holds no run"
+    }
+    return $out
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    lassign $argv csv
+    set configs [lrange $argv 1 end]
+    puts -nonewline [crossings::table $csv [crossings::limits $configs]]
+}

@@ -61,11 +61,13 @@ The worst corner is taken over the five corners (tt, slow_cold, slow_hot, fast_c
 
 ## Building and testing
 
-We need the `signoff` command, the project's sign-off, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The build also needs ngspice 45, xschem, Icarus Verilog (iverilog and vvp), Tcl 8.6 with tcllib, and the ihp-sg13g2 kit under `$PDK_ROOT`.
+We need the `signoff` command, the project's sign-off, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The build also needs ngspice 45, xschem, Magic, Netgen, KLayout (with its Python module under `$PYTHON_EXE`), Icarus Verilog (iverilog and vvp), Tcl 8.6 with tcllib, and the ihp-sg13g2 kit under `$PDK_ROOT`.
 
 ```
-make         # leaf netlists from the schematics, the register for d_cosim, the full-chip stimulus
-make test    # tcltest tests, then signoff run on every configuration in signoff/
+make            # leaf netlists, the drawn core's GDS and LVS netlist, the register for d_cosim, the full-chip stimulus
+make test       # tcltest tests, the own layout-rule script on the core, then signoff run on every configuration in signoff/
+make crossings  # outside CI: the shortest benches at the crossings of the ranges, table in doc/crossings_runs.md
+make layout-plot  # the layout picture in doc/
 ```
 
 `.ci/run` installs the Debian packages it uses, builds everything from source and runs `make test`.
@@ -91,9 +93,12 @@ Pass on puts vin on vout, so it is entered only with vin lowered to 1.3 V in pro
 
 - The leaf cells are xschem schematics in `schematic/`. The level shifter, mode logic and test switches are typed out by the scripts in `schematic/generate/`, and the others are edited as schematics. `spice/kholdo_core.spice` (error amplifier and compensation) and `spice/kholdo.spice` (the whole analog part) are hand-written SPICE above them.
 - The compensation network was found by a sweep of the loop bench, since the no-load placement of the pole-zero script asks for a Cm2 that breaks the undershoot row. The script checks the chosen network at every corner (see `doc/compensation.md`).
-- A soft start, added after the first circuit overshot at enable, injects a decaying current into tap at enable and on a fast vin ramp. An output discharge switch holds vout low in power down.
+- A soft start, added after the first circuit overshot at enable, injects a decaying current into tap at enable and on a fast vin ramp. An arming latch lets the vin ramp start it only until regulation is first reached after power-up or power down, so a vin step while regulating leaves it alone. An output discharge switch holds vout low in power down.
+- kholdo_core is drawn by `layout/kholdo_core.tcl` in Magic with the kit's device procedures and explicit wires (196 um by 277.5 um, 92 devices with dummies), and every row of `signoff/kholdo.toml` simulates its extracted netlist. The input pair is a crossed common centroid in its own well, the load mirror is interdigitated, and Cm1 and Cm2 are 25 and 7 MIM units of 30 um with the bottom plate on vout. `signoff/kholdo_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the undershoot row). Our own script in `rules/` measures LU.b and the wide-metal spacing rules on the GDS.
+
+![kholdo_core layout](doc/kholdo_core_layout.png)
 - The crossover is 0.3 to 0.6 MHz rather than the 1 to 2 MHz first planned. The faults found on the way are in `doc/failures.md`, and the review of the plan in `doc/design_review.rst`.
-- Every simulation runs with 100 source steps, 300 operating-point iterations and a 1 Tohm shunt on every node, and the benches that start from an operating point give ngspice a node set of the regulating state. Without these some operating points fell back to ngspice's transient search.
+- Every simulation runs with 100 source steps, 300 operating-point iterations and a 1 Tohm shunt on every node, and the benches that start from an operating point give ngspice a node set of the regulating state. Without these some operating points fell back to ngspice's transient search. Every bench now refuses a run whose log shows that fallback, and the noise, supply-rejection and quiescent benches refuse a figure unless vout lies within 2% of 1.2 V.
 
 ## Repository
 
@@ -101,10 +106,12 @@ Pass on puts vin on vout, so it is entered only with vin lowered to 1.3 V in pro
 |---|---|
 | schematic/ | xschem leaf cells, and the scripts that type out three of them |
 | spice/ | hand-written SPICE levels above the leaves |
-| benches/ | ngspice decks, their Tcl measurements (`measure.tcl`, `post.tcl`) and the full-chip stimulus script |
+| benches/ | ngspice decks, the frame that every regulator deck includes (`frame.inc`), their Tcl measurements (`measure.tcl`, `post.tcl`) and the full-chip stimulus script |
 | benches/blocks/ | block benches of the level shifter, mode logic and test switches |
 | rtl/ | the test register in SystemVerilog |
-| design/ | the pole-zero script and the compensation bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| design/ | the pole-zero script, the compensation bench, and the crossings configuration with its table script |
+| layout/ | the Magic script of the drawn core, its EXTBlock fix-up and the layout picture script |
+| rules/ | our own measurement of LU.b and the wide-metal spacing rules |
+| signoff/ | the two sign-off configurations (the whole regulator, and the drawn core alone), their locked limits and the pending list |
 | tests/ | tcltest tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
-| doc/ | design review, failure notes, compensation notes |
+| doc/ | design review, failure notes, compensation notes, crossings, layout picture |

@@ -47,3 +47,18 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Failed: xschem wrote subcircuits whose devices were all reported missing.
 - Cause: the shell's PDK variable named another kit, so the kit's xschemrc looked for symbols there.
 - Fix: the Makefile sets PDK to ihp-sg13g2 itself and fails on any "IS MISSING" line.
+
+## Soft start fired again by a vin step while regulating
+- Failed: with the loop regulating, a vin step from 2.0 to 3.6 V in 5 us took vout down to 0.92 V at tt and 0.87 V at slow_hot (line step, 0 mA), far under the 1.08 V of the line-step rows.
+- Cause: the soft start's timing capacitor sat on vin so that a fast power-up ramp starts it (the power-up note above). It answered every vin slew in the same way, and its mirror pushed current into tap while the loop was already regulating.
+- Fix: an arming latch. The capacitor reaches vin through MKICK only while the latch is armed, which it is from power-up and in power down until vout is up and the ramp has decayed. The latch is skewed armed by two 60 fF MIM capacitors and draws nothing once set. The 5 us line step then stays within 1.149 to 1.253 V at every corner, and the power-up and enable rows hold. The old connection is kept as the planted fault `soft_start_cap_to_vin`.
+
+## Fast line steps and dropout recovery (recorded, not fixed)
+- Failed: with 1 us edges, vin falling from 3.6 to 2.0 V at 5 mA takes vout down to 0.36 V at tt and 0.15 V at slow_cold, followed by 1.44 V. The rising 1 us edge now gives 1.06 to 1.35 V. Recovering from dropout (vin held at 1.3 V, then raised to 3.6 V in 10 us at 5 mA) overshoots to 1.54 V at tt and 1.63 V at slow_cold. At 0 mA the recovery stays under 1.25 V.
+- Cause: the falling edge drags v2 with vin, and Cm2 then draws about 15 mA from vout. In dropout the loop winds up, and vout follows vin until v1 slews back through Cm1.
+- Fix: none. The specification sets no line edge faster than the 5 us of the line-step rows, and vin under 2.0 V is outside its range. Production test raises vin from 1.3 V with en low. The figures come from `signoff sim signoff/kholdo.toml line_step --corner tt,slow_cold --at iload=0,5e-3 --at edge=1e-6` and `... --at edge=1e-5 --at vin_low=1.3` on the schematic.
+
+## Mismatch draws that follow the deck's instance order
+- Failed: when the bench frame first came before the regulator's instance, all 32 accuracy samples changed and the worst read 0.367% instead of 0.240%.
+- Cause: ngspice draws each sample's mismatch in the order of the instances, so the frame's load capacitor took the draws that the regulator's devices had before.
+- Fix: every deck instantiates the regulator first and includes the frame after it, so a sample keeps its draws whatever the bench.
