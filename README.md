@@ -27,37 +27,40 @@ The divider's midpoint comes out on `tap` and the amplifier's input is `fb`, whi
 
 ## Results
 
-Every row of the specification, and the project's own rows from output_peaking down, from `signoff run signoff/kholdo.toml` as `.ci/run` runs it, on the schematic netlists (leaf schematics with the kit's junction areas and estimated wire loads). Nothing is drawn yet, so no figure comes from an extracted layout, and the model has not been written.
+Every row of the specification, and the project's own rows from output_peaking down, from the CI run of the drawn core's change: `.ci/run` on a clean clone, which runs `signoff run signoff/kholdo.toml` and `signoff run signoff/kholdo_core.toml`. The first ended SIGNOFF OPEN (the model and logic rows are not built), the second SIGNOFF PASS. In the regulator's rows kholdo_core is its extracted layout (capacitance only) and every other block is its leaf schematic with the kit's junction areas and estimated wire loads. Signoff's own table marks those rows "met on the schematic" because the other blocks are schematic. The extracted core in them was read in the run folders' netlists. The compensation bench simulates the core's leaves alone, so its rows are the schematic's. The model has not been written.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| full_chip_typical | 0 checks | 0 | | met, schematic |
-| full_chip | 0 checks | 0 | 0 | met, schematic |
-| output_noise, 10 Hz to 100 kHz, 5 mA | 60 uVrms | 19.5 uVrms | 23.9 uVrms | met, schematic |
-| output_noise_stretch | 40 uVrms | 19.5 uVrms | 23.9 uVrms | met, schematic (stretch) |
-| phase_margin, 0.1 and 5 mA | 50 deg or more | 71.4 / 72.6 deg | 70.4 deg | met, schematic |
-| phase_margin_no_load | 50 deg or more | 69.0 deg | 67.9 deg | met, schematic |
-| undershoot, 0.1 to 5 mA in 1 us | 250 mV | 102 mV | 136 mV | met on the schematic; pending for the extracted core |
-| settling after enable, 0.1 and 5 mA | 20 us | 9.2 / 9.2 us | 9.4 us | met, schematic |
-| power_up, 1 us and 1 ms ramps | 20 us | 8.6 / 0.0 us | 8.8 us | met, schematic |
-| psrr_1k, 5 mA | 45 dB or more | 100.2 dB | 93.6 dB | met, schematic |
-| psrr_100k, 5 mA | 25 dB or more | 33.1 dB | 28.4 dB | met, schematic |
-| output_accuracy, 16 mismatch samples, vin 2.0 and 3.6 V | 2 % | 0.240 % (worst sample) | 0.246 % | met, schematic |
-| quiescent_current | 100 uA | 96.0 uA | | met, schematic |
-| model_agreement | 15 % | | | pending: no model yet |
-| logic_bench, logic_reset | 0 | | | pending: no bench yet |
-| logic_setup_slack, logic_hold_slack, logic_route | 0 ns, 0 | | | pending: no flow yet |
-| output_peaking, 0, 0.1 and 5 mA | 1.3 | 1.01 / 1.01 / 1.13 | 1.26 | met, schematic |
-| compensation_phase_agreement | 10 deg | 0.95 deg | 1.18 deg | met, model against schematic |
-| compensation_ugf_agreement | 20 % | 0.28 % | 0.34 % | met, model against schematic |
-| compensation_damping | 0.5 or more | 0.59 | 0.58 | met, model of the schematic |
-| full_chip_low_dvdd_high_vin (slow_cold, vin 3.6 V) | 0 checks | | 0 | met, schematic |
-| power_up_overshoot | 1.32 V | 1.200 / 1.237 V | 1.249 V | met, schematic |
-| register_cosim | 0 checks | 0 | 0 | met, RTL in d_cosim |
-| level_shifter, also at slow_cold with vin 3.6 V | 0 checks | 0 | 0 | met, schematic |
-| mode_logic, test_switches | 0 checks | 0 | 0 | met, schematic |
+| row | limit | tt | worst corner | netlist | status |
+|---|---|---|---|---|---|
+| full_chip_typical | 0 checks | 0 | | extracted core | met |
+| full_chip | 0 checks | 0 | 0 | extracted core | met |
+| output_noise, 10 Hz to 100 kHz, 5 mA | 60 uVrms | 19.5 uVrms | 23.9 uVrms | extracted core | met |
+| output_noise_stretch | 40 uVrms | 19.5 uVrms | 23.9 uVrms | extracted core | met (stretch) |
+| phase_margin, 0.1 and 5 mA | 50 deg or more | 71.6 / 72.8 deg | 70.6 deg | extracted core | met |
+| phase_margin_no_load | 50 deg or more | 69.1 deg | 68.1 deg | extracted core | met |
+| undershoot, 0.1 to 5 mA in 1 us | 250 mV | 103.7 mV | 138.1 mV | extracted core | met |
+| undershoot_extracted_core (drawn-core configuration) | 250 mV | 103.7 mV | 138.1 mV | extracted core, DRC and LVS clean | met |
+| settling after enable, 0.1 and 5 mA | 20 us | 8.2 / 8.2 us | 9.0 us | extracted core | met |
+| power_up, 1 us and 1 ms ramps | 20 us | 7.5 / 0.0 us | 8.1 us | extracted core | met |
+| psrr_1k, 5 mA | 45 dB or more | 99.5 dB | 93.2 dB | extracted core | met |
+| psrr_100k, 5 mA | 25 dB or more | 32.7 dB | 28.1 dB | extracted core | met |
+| output_accuracy, 16 mismatch samples, vin 2.0 and 3.6 V | 2 % | 0.178 % (worst sample) | 0.182 % | extracted core | met |
+| quiescent_current | 100 uA | 96.0 uA | | extracted core | met |
+| model_agreement | 15 % | | | | pending: no model yet |
+| logic_bench, logic_reset | 0 | | | | pending: no bench yet |
+| logic_setup_slack, logic_hold_slack, logic_route | 0 ns, 0 | | | | pending: no flow yet |
+| output_peaking, 0, 0.1 and 5 mA | 1.3 | 1.02 / 1.00 / 1.12 | 1.25 | extracted core | met |
+| compensation_phase_agreement | 10 deg | 0.95 deg | 1.17 deg | core leaves, schematic | met, model against schematic |
+| compensation_ugf_agreement | 20 % | 0.28 % | 0.34 % | core leaves, schematic | met, model against schematic |
+| compensation_damping | 0.5 or more | 0.58 | 0.57 | core leaves, schematic | met, model of the schematic |
+| full_chip_low_dvdd_high_vin (slow_cold, vin 3.6 V) | 0 checks | | 0 | extracted core | met |
+| power_up_overshoot | 1.32 V | 1.206 / 1.237 V | 1.250 V | extracted core | met |
+| line_step_low, 0 and 5 mA | 1.08 V or more | 1.158 / 1.165 V | 1.146 V | extracted core | met |
+| line_step_high, 0 and 5 mA | 1.32 V | 1.244 / 1.238 V | 1.256 V | extracted core | met |
+| register_cosim | 0 checks | 0 | 0 | RTL in d_cosim | met |
+| level_shifter, also at slow_cold with vin 3.6 V | 0 checks | 0 | 0 | schematic | met |
+| mode_logic, test_switches | 0 checks | 0 | 0 | schematic | met |
 
-The worst corner is taken over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) that each row runs at. What is not built yet is listed in `signoff/pending`, which CI prints.
+The worst corner is taken over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) that each row runs at. The drawn core is 196 um by 277.5 um (54,390 um2). Its DRC, LVS and extraction pass in the drawn-core configuration, and our own rule script finds no LU.b or wide-metal spacing violation on its GDS. Both planted faults of this stage are caught: the soft start's timing capacitor tied straight to vin fails `line_step_low`, and Cm2 wired to v1 in the layout script fails LVS. The crossings of the ranges that no corner covers are in `doc/crossings.md`, all met. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
 
 ## Building and testing
 

@@ -42,4 +42,5 @@ The soft start's ramp is timed by its rhigh resistor and MIM capacitor, so bcs p
 ## Other runs outside the rows
 
 - Input ramps between the two of the power-up rows, with en high, at the five corners on the extracted core (`signoff sim signoff/kholdo.toml power_up --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --at ramp=1e-5,1e-4`). A 10 us ramp starts the soft start and peaks at 1.211 V or less. A 100 us ramp is too slow to start it, and the loop, wound up while vin is under the dropout, lets vout reach 1.3209 V at tt and 1.298 to 1.302 V at the other corners. The tt figure is 0.9 mV above the 1.32 V that a mode change may reach. The same run on the first soft start gave 1.3206 V, so the arming latch did not cause it. It stays open in `signoff/pending`.
+- Before the layout froze, the loop bench ran on the extracted core at the five corners. The worst output peaking was 1.247 at fast_cold and 5 mA (1.26 on the schematic), and the smallest phase margin 68.1 degrees.
 - The 1 us line step and the dropout recovery, at tt and slow_cold, are in the failure notes.

@@ -62,3 +62,18 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Failed: when the bench frame first came before the regulator's instance, all 32 accuracy samples changed and the worst read 0.367% instead of 0.240%.
 - Cause: ngspice draws each sample's mismatch in the order of the instances, so the frame's load capacitor took the draws that the regulator's devices had before.
 - Fix: every deck instantiates the regulator first and includes the frame after it, so a sample keeps its draws whatever the bench.
+
+## Vias missing from the first layout runs
+- Failed: the kit's via procedures drew nothing where the layout script asked for 0.2 um cuts.
+- Cause: they read the box in Magic's internal units, while the kit's magicrc sets `units microns`, so the requested cut looked too small and was refused without an error.
+- Fix: the layout script switches to internal units around each via call.
+
+## Thick-oxide rings under TGO.f
+- Failed: DRC reported the thick-gate-oxide layer of the kit's guard rings 0.84 um wide, under the 0.86 um of TGO.f.
+- Cause: the kit's ring is 0.3 um of diffusion, and Magic grows the thick oxide from it by too little for hv devices.
+- Fix: the script widens the ring diffusion and adds N-well past it.
+
+## Capacitor straps that missed the top plates
+- Failed: TopMetal1 straps across a column of MIM units left some top plates unconnected in LVS.
+- Cause: the kit's TopMetal1 plate ends 0.2 um inside the MIM, and only a 1.64 um strip of each column reaches 0.9 um past it.
+- Fix: the straps join those strips.
