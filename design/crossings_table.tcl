@@ -7,23 +7,20 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 
 namespace eval crossings {}
 
-proc crossings::slurp {path} {
-    measure::read_file $path file
-}
-
 # Row limits from the [[spec]] tables of TOML files, as a dict of name to {min max}.
 proc crossings::limits {paths} {
     set limits {}
     foreach path $paths {
         set name {}
-        foreach line [split [slurp $path] \n] {
+        set in_spec 0
+        foreach line [split [measure::read_file $path file] \n] {
             set line [string trim $line]
             if {[string match {\[*} $line]} {
                 set name {}
                 set in_spec [expr {$line eq {[[spec]]}}]
                 continue
             }
-            if {![info exists in_spec] || !$in_spec} continue
+            if {!$in_spec} continue
             if {[regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
                 set name $value
                 dict set limits $name {{} {}}
@@ -51,7 +48,7 @@ proc crossings::verdict {value min max} {
 }
 
 proc crossings::table {csv limits} {
-    set lines [split [string trim [slurp $csv]] \n]
+    set lines [split [string trim [measure::read_file $csv file]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "crossings: $csv does not start with the expected header"
     }
