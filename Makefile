@@ -16,7 +16,7 @@ NETLISTS := $(patsubst schematic/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists rtl stimulus test tcltest signoff clean
 
-all: netlists rtl stimulus layout
+all: netlists rtl stimulus layout model
 
 # FULL-CHIP STIMULUS
 stimulus: benches/full_chip_stimulus.inc
@@ -50,6 +50,18 @@ $(RTL_DIR)/$(REGISTER).vvp: rtl/$(REGISTER).sv | $(RTL_DIR)
 	mv $@.tmp $@
 
 $(RTL_DIR):
+	mkdir -p $@
+
+# VERILOG-A MODEL
+MODEL_DIR := $(BUILD)/model
+
+.PHONY: model
+model: $(MODEL_DIR)/kholdo.osdi
+
+$(MODEL_DIR)/kholdo.osdi: model/kholdo.va | $(MODEL_DIR)
+	openvaf $< -o $@ > $(MODEL_DIR)/openvaf.log 2>&1 || { cat $(MODEL_DIR)/openvaf.log; rm -f $@; exit 1; }
+
+$(MODEL_DIR):
 	mkdir -p $@
 
 # DRAWN CORE
@@ -110,6 +122,39 @@ crossings: all
 	tclsh design/crossings_table.tcl $(BUILD)/crossings/spec/values.csv signoff/kholdo.limits.toml signoff/kholdo.toml > doc/crossings_runs.md.tmp
 	{ echo "<!-- written by make crossings (design/crossings_table.tcl) from build/crossings/spec/values.csv -->"; cat doc/crossings_runs.md.tmp; } > doc/crossings_runs.md
 	rm -f doc/crossings_runs.md.tmp
+
+# MODEL RECORD
+# Run outside CI. A failed bench or profile run still writes doc/model_record.md, marked failed, and the make fails after it.
+.PHONY: model-record
+model-record: all
+	status=0; signoff sim signoff/kholdo.toml model --corner tt -j 2 --out $(BUILD)/model_record > $(BUILD)/model_record.log 2>&1 || status=$$?; \
+	tclsh model/record.tcl $$status $(BUILD)/model_record.log $(BUILD)/model_record/spec/model/tt $(BUILD)/model_record_profile doc/model_record.md
+
+# GENERATED SCHEMATICS
+.PHONY: schematics
+schematics:
+	tclsh schematic/generate/sch_level_shifter.tcl schematic
+	tclsh schematic/generate/sch_mode_logic.tcl schematic
+	tclsh schematic/generate/sch_test_switches.tcl schematic
+
+# DATASHEET
+# Run after signoff run signoff/kholdo.toml, which fills the run folder.
+SIGNOFF_VALUES := $(BUILD)/signoff/kholdo/spec/values.csv
+CHARACTERISTICS := tclsh doc/characteristics.tcl
+
+.PHONY: plots datasheet
+plots:
+	tclsh doc/plots.tcl $(BUILD)/signoff/kholdo
+
+datasheet: plots
+	$(CHARACTERISTICS) doc/datasheet.md $(SIGNOFF_VALUES) signoff/kholdo.limits.toml signoff/kholdo.toml
+	$(CHARACTERISTICS) README.md $(SIGNOFF_VALUES) signoff/kholdo.limits.toml signoff/kholdo.toml
+
+# REGISTER FLOW
+# The stock OpenROAD flow from $(FLOW_HOME) on the test register, in a run folder of its own
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow/run tclsh flow/flow.tcl
 
 clean:
 	rm -rf $(BUILD)

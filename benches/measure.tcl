@@ -1,5 +1,7 @@
 # Figures of the KHOLDO benches, measured from the tables that the decks write with wrdata
 
+package require math::complexnumbers
+
 namespace eval measure {
     namespace export *
 }
@@ -45,38 +47,11 @@ proc measure::read_table {path columns} {
 }
 
 # COMPLEX ARITHMETIC
-# A complex number is a list {re im}.
+# A complex number is a list {re im}, as in tcllib's math::complexnumbers. Give its parts as
+# doubles, because tcllib's quotient of two integer lists is an integer division.
 
-proc measure::cadd {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
-}
-
-proc measure::csub {a b} {
-    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
-}
-
-proc measure::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-
-proc measure::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
-    if {$denominator == 0.0} {
-        error "measure: division by zero"
-    }
-    list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]
-}
-
-proc measure::cabs {a} {
-    expr {hypot([lindex $a 0], [lindex $a 1])}
-}
-
-proc measure::carg {a} {
-    expr {atan2([lindex $a 1], [lindex $a 0])}
+foreach {short long} {cadd + csub - cmul * cdiv / cabs mod carg arg} {
+    interp alias {} ::measure::$short {} ::math::complexnumbers::$long
 }
 
 # LOOP GAIN
@@ -377,11 +352,39 @@ proc measure::deck_param {deck name} {
     spice_number $value
 }
 
-proc measure::spice_number {text} {
-    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*$} $text -> mantissa suffix]} {
-        error "measure: not a number \"$text\""
+# A number as SPICE writes it: a mantissa, a scale in lower case (meg also as Meg or MEG), and
+# unit letters after it (5mA, 10uF, 1.2V). With -nounits no letters may follow the scale.
+proc measure::spice_number {text args} {
+    if {$args ni {{} -nounits}} {
+        error "measure: usage: spice_number TEXT ?-nounits?"
     }
-    if {$suffix eq ""} { return [expr {double($mantissa)}] }
-    expr {$mantissa * [dict get $scale [string tolower $suffix]]}
+    set scales {t 1e12 g 1e9 meg 1e6 Meg 1e6 MEG 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set refused "measure: not a number \"$text\""
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([A-Za-z]*)$} $text -> mantissa letters]} {
+        error $refused
+    }
+
+    # Upper-case M is refused, because SPICE reads it as milli and a reader as mega, and so is mil
+    # (25.4 um to SPICE). So are the other upper-case scales, atto, and an e without its exponent.
+    set scale 1.0
+    set unit $letters
+    if {[regexp {^(meg|Meg|MEG|[tgkmunpf])(.*)$} $letters -> prefix unit]} {
+        if {$prefix eq "m" && [regexp -nocase {^(il|eg)} $unit]} {
+            error $refused
+        }
+        set scale [dict get $scales $prefix]
+    } elseif {[regexp {^[TGKMUNPFAaEe]} $letters]} {
+        error $refused
+    }
+    if {$args eq "-nounits" && $unit ne ""} {
+        error $refused
+    }
+
+    # scan, not expr, so that a leading zero is never read as octal
+    scan $mantissa %g value
+    set value [expr {$value * $scale}]
+    if {abs($value) == Inf} {
+        error "measure: out of range \"$text\""
+    }
+    return $value
 }

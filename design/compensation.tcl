@@ -1,10 +1,10 @@
 package require Tcl 8.6
-package require math::complexnumbers
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
 
 namespace eval compensation {
     variable names {gm1 gm2 gmL gmf Ro1 Ro2 RL Co1 Co2 CL Cgd Cfb Rfb beta0 Rm1 Cm1 Rm2 Cm2}
     variable nonzero {Ro1 Ro2 RL Rfb beta0}
-    variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
     variable pi [expr {acos(-1.0)}]
 
     # Frequency grid for the margins of the model
@@ -15,27 +15,11 @@ namespace eval compensation {
     variable root_iterations 500
 }
 
-foreach {short long} {cadd + csub - cmul * cdiv / cabs mod carg arg} {
-    interp alias {} ::compensation::$short {} ::math::complexnumbers::$long
+foreach name {cadd csub cmul cdiv cabs carg} {
+    interp alias {} ::compensation::$name {} ::measure::$name
 }
 
 # PARAMETERS
-
-proc compensation::number {text} {
-    variable suffixes
-    # Upper-case M is refused, because SPICE reads it as milli and a reader as mega.
-    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)(meg|MEG|Meg|[fpnumkg])?$}
-    if {![regexp $pattern $text -> mantissa suffix]} {
-        error "not a number: \"$text\""
-    }
-
-    # scan, not expr, so that a leading zero is never read as octal
-    scan $mantissa %g value
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $suffixes [string tolower $suffix]]}]
-    }
-    return $value
-}
 
 proc compensation::check_params {params {source parameters}} {
     variable names
@@ -94,7 +78,8 @@ proc compensation::parse_params {text {source parameters}} {
         if {[dict exists $params $name]} {
             error "$source:$line_number: duplicate parameter \"$name\""
         }
-        if {[catch {number $value} result]} {
+        # Values are in SI units, so a unit letter (Ro1 17.5kohm) is refused rather than ignored.
+        if {[catch {measure::spice_number $value -nounits} result]} {
             error "$source:$line_number: $name: $result"
         }
         dict set params $name $result
@@ -1051,12 +1036,13 @@ proc compensation::main {arguments} {
                     if {$word in {-rm2 -fraction}} {
                         if {[llength $remaining] == 0} {error "option \"$word\" has no value"}
                         set remaining [lassign $remaining value]
-                        lappend options $word [number $value]
+                        lappend options $word [measure::spice_number $value -nounits]
                     } else {
                         lappend bounds [read_params $word]
                     }
                 }
-                set placed [place $params [number [lindex $rest 1]] -bound $bounds {*}$options]
+                set target [measure::spice_number [lindex $rest 1] -nounits]
+                set placed [place $params $target -bound $bounds {*}$options]
                 foreach name {Rm1 Cm1 Rm2 Cm2 rm2_bound second_pole_hz third_pole_hz
                               fourth_pole_hz fourth_pole_ratio} {
                     figure $name [dict get $placed $name]

@@ -5,6 +5,7 @@ set root [pwd]
 set env(ROOT) $root
 source [file join $root design compensation.tcl]
 source [file join $root benches measure.tcl]
+source [file join $root benches command.tcl]
 
 namespace eval bench {
     variable loads {0 1e-4 5e-3}
@@ -13,51 +14,8 @@ namespace eval bench {
 }
 
 # FILES AND SIMULATOR
-
-proc bench::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "compensation bench: $name is not set"
-    }
-    return $::env($name)
-}
-
-proc bench::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# ngspice looks for .spiceinit in the folder it runs in; the kit's compact models are loaded there.
-proc bench::spiceinit {dir} {
-    set osdi [file join [env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
-    set text "set num_threads=1\nset ng_nomodcheck\n"
-    foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-        append text "osdi [file join $osdi $model]\n"
-    }
-    write [file join $dir .spiceinit] $text
-}
-
-proc bench::ngspice {dir name deck} {
-    set path [file join $dir $name.sp]
-    write $path $deck
-    set log [file join $dir $name.log]
-    if {[catch {exec sh -c "cd '$dir' && ngspice -b '$path' > '$log' 2>&1"} message]} {
-        error "compensation bench: ngspice failed on $name: $message (see $log)"
-    }
-    set text [compensation::slurp $log "ngspice log"]
-    if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $text line]} {
-        error "compensation bench: $name: $line"
-    }
-    if {[catch {measure::refuse_transient_op $text} message]} {
-        error "compensation bench: $name: $message"
-    }
-    return $text
-}
-
-proc bench::prologue {title} {
-    set text "* $title\n"
-    append text ".include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
-    return $text
+foreach name {env write spiceinit ngspice prologue} {
+    interp alias {} ::bench::$name {} ::command::$name
 }
 
 # SURROUNDINGS OF THE REGULATOR

@@ -7,9 +7,10 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 
 namespace eval crossings {}
 
-# Row limits from the [[spec]] tables of TOML files, as a dict of name to {min max}.
-proc crossings::limits {paths} {
-    set limits {}
+# Rows of the [[spec]] tables of TOML files, as a dict of name to a dict of its min, max and figure
+# (empty where the row has none).
+proc crossings::spec_rows {paths} {
+    set rows {}
     foreach path $paths {
         set name {}
         set in_spec 0
@@ -23,16 +24,28 @@ proc crossings::limits {paths} {
             if {!$in_spec} continue
             if {[regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
                 set name $value
-                dict set limits $name {{} {}}
+                dict set rows $name {min {} max {} figure {}}
             } elseif {[regexp {^(min|max)\s*=\s*(\S+)$} $line -> key value]} {
                 if {$name eq {} || ![string is double -strict $value]} {
                     error "crossings: $path: cannot read \"$line\""
                 }
-                set pair [dict get $limits $name]
-                lset pair [expr {$key eq "min" ? 0 : 1}] $value
-                dict set limits $name $pair
+                dict set rows $name $key $value
+            } elseif {[regexp {^figure\s*=\s*"([^"]+)"$} $line -> value]} {
+                if {$name eq {}} {
+                    error "crossings: $path: a figure before its row's name"
+                }
+                dict set rows $name figure $value
             }
         }
+    }
+    return $rows
+}
+
+# Row limits, as a dict of name to {min max}.
+proc crossings::limits {paths} {
+    set limits {}
+    dict for {name row} [spec_rows $paths] {
+        dict set limits $name [list [dict get $row min] [dict get $row max]]
     }
     return $limits
 }

@@ -8,7 +8,8 @@ the specification was eased. A second reading of the plan added cases S1 and
 S2, and the first transistor circuit added cases C1 to C5, which changed the
 plan in the same way. The first circuit was then reviewed by reading its
 netlists and by runs outside the corners (F1 to M3), and the plan for the
-drawn core and the model was reviewed before the layout (L1 to L4).
+drawn core and the model was reviewed before the layout (L1 to L4), and
+the model's planted fault added case L5.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +214,9 @@ drawn core and the model was reviewed before the layout (L1 to L4).
        subcircuits that it simulates alone.
      - serious
      - The four leaves stay listed beside the drawn core. The compensation
-       bench simulates them alone, so its figures are the schematic's.
+       bench simulates them alone, so its figures are the schematic's. The
+       model takes the same blocks from the extracted core with its ports
+       held, so a slip in the layout moves the model.
      - ``compensation_phase_agreement``, ``compensation_ugf_agreement``,
        ``compensation_damping``
    * - L3
@@ -229,7 +232,20 @@ drawn core and the model was reviewed before the layout (L1 to L4).
      - A square-law pass device in the model misses either gm at the start
        of the load step or the gate swing by a third.
      - serious
-     - The model will use I = Is ln²(1 + exp((Vsg - Vt)/(2 n UT))) fitted to
-       a DC sweep of the pass device. The model is not written yet and stands
-       in the pending list.
-     - ``model_agreement`` (pending)
+     - The model uses I = Is ln²(1 + exp((Vsg - Vt)/(2 n UT))) fitted to a
+       DC sweep of the pass device from 0.05 to 6 mA, with Cgs and Cgd read
+       from the gate's own current at both ends of the step. The model's
+       undershoot lies 6.4 to 8.4% under the transistors' over the corners.
+     - ``model_agreement`` (7.2% at tt); tests/model.test (gm at 0.15, 1 and
+       5 mA)
+   * - L5
+     - The example of a model-moving circuit fault, the pass device drawn
+       with 20 fingers instead of 40, moves the model (gm at 5 mA from 21.3
+       to 15.4 mS) but no row, so a fault check could not catch it.
+     - moderate
+     - The planted fault is the bias resistor drawn twice as long. The model
+       bench prints its own undershoot and phase margin, held to the
+       specification's limits as project rows at every corner, since records
+       too long for CI use the model. The model's undershoot then reaches
+       285 mV at slow_hot.
+     - fault ``bias_resistor_doubled`` (``model_undershoot``)

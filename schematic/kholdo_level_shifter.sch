@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by schematic/generate/sch_level_shifter.py; edit the script, not this file.} -400 -640 0 0 0.3 0.3 {}
+T {Typed out by schematic/generate/sch_level_shifter.tcl; edit the script, not this file.} -400 -640 0 0 0.3 0.3 {}
 T {Cross-coupled hv PMOS latch on vin with hv NMOS inputs, driven by in and by its inverse on dvdd.} -400 -560 0 0 0.3 0.3 {}
 T {A weak long-channel pull-down on out (gate out_b) and two MIM capacitors skew the latch, so it settles} -400 -525 0 0 0.3 0.3 {}
 T {at out = 0 and out_b = vin when vin ramps up without dvdd.} -400 -495 0 0 0.3 0.3 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by schematic/generate/sch_mode_logic.py; edit the script, not this file.} -400 -640 0 0 0.3 0.3 {}
+T {Typed out by schematic/generate/sch_mode_logic.tcl; edit the script, not this file.} -400 -640 0 0 0.3 0.3 {}
 T {Static hv CMOS gates on vin. Power down wins over every test mode because pass and tsel both need off_b (en and not} -400 -760 0 0 0.3 0.3 {}
 T {power_down), so v2 is never tied to vin and to vss at once. With every input low, off follows vin from about 0.85 V.} -400 -725 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=en}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by schematic/generate/sch_test_switches.py; edit the script, not this file.} -400 -640 0 0 0.3 0.3 {}
+T {Typed out by schematic/generate/sch_test_switches.tcl; edit the script, not this file.} -400 -640 0 0 0.3 0.3 {}
 T {Test-mode switches, all hv: NMOS switch v1 to vss (v1_low), NMOS switch v2 to vss (pass), PMOS switch v2 to vin (off_b),} -400 -560 0 0 0.3 0.3 {}
 T {and v1 to atest through a CMOS transmission gate (tsel, tsel_b) in series with 200 kohm of rppd.} -400 -525 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=v1}

@@ -78,6 +78,6 @@ test ngspice-1 {a run whose operating point came from the transient fallback is 
 test env-1 {a missing simulator setting fails} -body {
     unset -nocomplain ::env(SIGNOFF_HEADER)
     bench::env SIGNOFF_HEADER
-} -returnCodes error -result {compensation bench: SIGNOFF_HEADER is not set}
+} -returnCodes error -result {command bench: SIGNOFF_HEADER is not set}
 
 cleanupTests

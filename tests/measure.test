@@ -105,6 +105,25 @@ test read_table-5 {a first column that does not increase fails} -body {
     measure::read_table [write_file order.txt "1 2\n1 3\n"] 2
 } -returnCodes error -match glob -result {*does not increase*}
 
+# COMPLEX ARITHMETIC
+
+test complex-1 {sum, product, quotient, magnitude and angle of known values} -body {
+    list [measure::cadd {1.5 -2.0} {0.5 4.0}] [measure::cmul {1.0 2.0} {3.0 4.0}] \
+        [measure::cdiv {-5.0 10.0} {3.0 4.0}] [measure::cabs {3.0 -4.0}] \
+        [near [measure::carg {0.0 -2.0}] [expr {-acos(-1.0) / 2}] 1e-12] \
+        [near [measure::carg {-1.0 1e-300}] [expr {acos(-1.0)}] 1e-12]
+} -result {{2.0 2.0} {-5.0 10.0} {1.0 2.0} 5.0 1 1}
+
+test complex-2 {difference and quotient in both orders} -body {
+    list [measure::csub {5.0 1.0} {2.0 3.0}] [measure::csub {2.0 3.0} {5.0 1.0}] \
+        [measure::cdiv {2.0 0.0} {0.0 1.0}] [measure::cdiv {0.0 1.0} {2.0 0.0}]
+} -result {{3.0 -2.0} {-3.0 2.0} {0.0 -2.0} {0.0 0.5}}
+
+test complex-3 {a zero divisor and a number without its imaginary part fail} -body {
+    list [catch {measure::cdiv {1.0 2.0} {0.0 0.0}}] [catch {measure::cadd {1.0} {2.0 3.0}}] \
+        [catch {measure::cmul {1.0 2.0} {3.0}}] [catch {measure::cabs {x 1.0}}]
+} -result {1 1 1 1}
+
 # LOOP GAIN
 
 test tian-1 {the two probe runs give the loaded return ratio -H/(1 + Z Y)} -body {
@@ -323,5 +342,41 @@ test deck_param-2 {a missing parameter fails} -body {
 test deck_param-3 {an expression is not taken as a number} -body {
     measure::deck_param [write_file run3.sp "* title\n.param start={a+b}\n"] start
 } -returnCodes error -match glob -result {*not a number*}
+
+# NUMBERS
+
+proc read_number {value args} {
+    if {[catch {measure::spice_number $value {*}$args} result]} {
+        if {$result eq "measure: not a number \"$value\""} {
+            return refused
+        }
+        return "unexpected: $result"
+    }
+    format %.6g $result
+}
+
+proc numbers {values args} {
+    lmap value $values {read_number $value {*}$args}
+}
+
+test spice_number-1 {scales, and a leading zero that is not octal} -body {
+    numbers {5m 20u 2.2meg 2Meg 2MEG 1.5k -3p 4n 7f 2g 1t .5 5. +1e-3k 010 08 1e2}
+} -result {0.005 2e-05 2.2e+06 2e+06 2e+06 1500 -3e-12 4e-09 7e-15 2e+09 1e+12 0.5 5 1 10 8 100}
+
+test spice_number-2 {unit letters after the scale, as SPICE reads them} -body {
+    numbers {5mA 10uF 1.2V 1kohm 2megHz 3s}
+} -result {0.005 1e-05 1.2 1000 2e+06 3}
+
+test spice_number-3 {upper-case M, mil, other upper-case scales, atto and broken numbers are refused} -body {
+    numbers {2M 2Mohm 2mil 2mEg 2K 2F 2a 1e 1e+ nan inf 0x10 --1 {} {1 k} {a+b} .}
+} -result {refused refused refused refused refused refused refused refused refused refused refused refused refused refused refused refused refused}
+
+test spice_number-4 {with -nounits a scale is read and a unit letter refused} -body {
+    numbers {5m 2.2meg 5mA 1.2V 3x} -nounits
+} -result {0.005 2.2e+06 refused refused refused}
+
+test spice_number-5 {an overflowing number and an unknown option fail} -body {
+    list [catch {measure::spice_number 1e400} message] $message [catch {measure::spice_number 1 -units}]
+} -result {1 {measure: out of range "1e400"} 1}
 
 cleanupTests

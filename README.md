@@ -1,5 +1,63 @@
 # KHOLDO
 
+KHOLDO is a 1.2 V capless low-noise LDO on IHP SG13G2. Its datasheet is [doc/datasheet.md](doc/datasheet.md).
+
+## Results
+
+<!-- characteristics: written by make datasheet (doc/characteristics.tcl) from build/signoff/kholdo/spec/values.csv -->
+| row | condition | min | typ | max | limit | unit | simulated | verdict |
+|---|---|---|---|---|---|---|---|---|
+| full_chip_typical | tt | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
+| full_chip | 5 corners | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
+| output_noise | 4 corners | 18.71 | 19.49 | 23.87 | <= 60 | uVrms | extracted core | met |
+| output_noise_stretch | 4 corners | 18.71 | 19.49 | 23.87 | <= 40 | uVrms | extracted core | met |
+| phase_margin | 5 corners, iload=0.0001 | 70.58 | 71.6 | 72.18 | >= 50 | deg | extracted core | met |
+| phase_margin | 5 corners, iload=0.005 | 71.95 | 72.85 | 73.06 | >= 50 | deg | extracted core | met |
+| phase_margin_no_load | 5 corners, iload=0 | 68.11 | 69.06 | 69.65 | >= 50 | deg | extracted core | met |
+| undershoot | 5 corners | 79.16 | 103.7 | 138.1 | <= 250 | mV | extracted core | met |
+| settling | 5 corners, iload=0.0001 | 5.803 | 8.196 | 9.019 | <= 20 | us | extracted core | met |
+| settling | 5 corners, iload=0.005 | 5.823 | 8.232 | 9.028 | <= 20 | us | extracted core | met |
+| power_up | 5 corners, ramp=1e-06 | 5.241 | 7.495 | 8.096 | <= 20 | us | extracted core | met |
+| power_up | 5 corners, ramp=0.001 | 0 | 0 | 0 | <= 20 | us | extracted core | met |
+| psrr_1k | 5 corners | 93.16 | 99.5 | 101.1 | >= 45 | dB | extracted core | met |
+| psrr_100k | 5 corners | 28.09 | 32.69 | 37.34 | >= 25 | dB | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=2.0 | 0.001701 | 0.08691 | 0.1821 | <= 2 | % | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=3.6 | 0.001264 | 0.08641 | 0.1815 | <= 2 | % | extracted core | met |
+| quiescent_current | tt | 96 | 96 | 96 | <= 100 | uA | extracted core | met |
+| model_agreement | tt | 7.185 | 7.185 | 7.185 | <= 15 | % | model, fitted from the extracted core | met |
+| logic_bench | one run | 0 | 0 | 0 | <= 0 | checks | RTL | met |
+| logic_reset | one run | 0 | 0 | 0 | <= 0 | outputs | RTL | met |
+| logic_setup_slack | one run | 19.53 | 19.53 | 19.53 | >= 0 | ns | routed register | met |
+| logic_hold_slack | one run | 0.104 | 0.104 | 0.104 | >= 0 | ns | routed register | met |
+| logic_route | one run | 0 | 0 | 0 | <= 0 | violations | routed register | met |
+| output_peaking | 5 corners, iload=0 | 0.9062 | 1.022 | 1.136 | <= 1.3 | ratio | extracted core | met |
+| output_peaking | 5 corners, iload=0.0001 | 0.9082 | 1 | 1.113 | <= 1.3 | ratio | extracted core | met |
+| output_peaking | 5 corners, iload=0.005 | 1.002 | 1.115 | 1.247 | <= 1.3 | ratio | extracted core | met |
+| compensation_phase_agreement | 5 corners | 0.7865 | 0.9489 | 1.173 | <= 10 | deg | core leaves, schematic | met |
+| compensation_ugf_agreement | 5 corners | 0.1896 | 0.2789 | 0.3411 | <= 20 | % | core leaves, schematic | met |
+| compensation_damping | 5 corners | 0.573 | 0.5763 | 0.6098 | >= 0.5 | ratio | core leaves, schematic | met |
+| full_chip_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | extracted core | met |
+| register_cosim | 5 corners | 0 | 0 | 0 | <= 0 | checks | RTL in d_cosim | met |
+| power_up_overshoot | 5 corners, ramp=1e-06 | 1.204 | 1.206 | 1.209 | <= 1.32 | V | extracted core | met |
+| power_up_overshoot | 5 corners, ramp=0.001 | 1.227 | 1.237 | 1.25 | <= 1.32 | V | extracted core | met |
+| level_shifter | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
+| level_shifter_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | schematic | met |
+| mode_logic | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
+| test_switches | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
+| line_step_low | 5 corners, iload=0 | 1.146 | 1.158 | 1.167 | >= 1.08 | V | extracted core | met |
+| line_step_low | 5 corners, iload=0.005 | 1.155 | 1.165 | 1.173 | >= 1.08 | V | extracted core | met |
+| line_step_high | 5 corners, iload=0 | 1.234 | 1.244 | 1.256 | <= 1.32 | V | extracted core | met |
+| line_step_high | 5 corners, iload=0.005 | 1.23 | 1.238 | 1.249 | <= 1.32 | V | extracted core | met |
+| model_undershoot | 5 corners | 72.68 | 96.24 | 129.3 | <= 250 | mV | model, fitted from the extracted core | met |
+| model_phase_margin | 5 corners | 72.1 | 72.85 | 73.18 | >= 50 | deg | model, fitted from the extracted core | met |
+<!-- end of characteristics -->
+
+The table comes from `signoff run signoff/kholdo.toml` on this revision, which ends with SIGNOFF PASS, and is written into this file and the datasheet by `make datasheet`. Minimum and maximum are over the corners that each row runs at, and typical is tt. In the regulator's rows kholdo_core is its extracted layout (capacitance only) and every other block is its leaf schematic with the kit's junction areas and estimated wire loads. Signoff's own table marks those rows "met on the schematic" because the other blocks are schematic; the extracted core in them was read in the run folders' netlists. The compensation bench simulates the core's leaves alone, so its rows are the schematic's. The model rows compare the Verilog-A model, fitted from the extracted core with its ports held, with the transistors.
+
+The drawn core's own configuration, `signoff run signoff/kholdo_core.toml`, also ends with SIGNOFF PASS: DRC, LVS, extraction and its load step (79.2 to 138.1 mV, limit 250 mV). The four planted faults are caught: the soft start's timing capacitor tied straight to vin fails `line_step_low`, the bias resistor drawn twice as long fails `model_undershoot` through the model's fitted bias currents, Cm2 wired to v1 in the layout script fails LVS, and a key bit flipped in the register fails `logic_bench`. What is not met yet is listed in `signoff/pending`, which CI prints: a 100 us input ramp with en high that takes vout 0.9 mV over 1.32 V at tt.
+
+## Design
+
 KHOLDO is a capless low-noise LDO on IHP SG13G2 for the biopotential front end of a wrist-worn monitor. It makes 1.2 V, twice a 0.6 V reference, from a 2.0 to 3.6 V input over -20 to 85 C, for loads of 0 to 5 mA with 100 pF on chip. Every analog device is an sg13_hv device. The loop has three gain stages with the pass PMOS as the third, and is stabilised by two series Rm-Cm branches from the output and a feed-forward transconductor, after "A Low-voltage and Stable Phase Compensation Technique to realize an 99 dB, 650 MHz and 1.8 V Three-stage Amplifier" (sections II and IV). A serial test register selects normal mode, pass device fully on, the first-stage node on the analog test pin, and power down.
 
 ```
@@ -25,52 +83,19 @@ KHOLDO is a capless low-noise LDO on IHP SG13G2 for the biopotential front end o
 
 The divider's midpoint comes out on `tap` and the amplifier's input is `fb`, which the integrator ties at the macro edge. The loop bench puts its probe in that tie.
 
-## Results
-
-Every row of the specification, and the project's own rows from output_peaking down, from the CI run of the drawn core's change: `.ci/run` on a clean clone, which runs `signoff run signoff/kholdo.toml` and `signoff run signoff/kholdo_core.toml`. The first ended SIGNOFF OPEN (the model and logic rows are not built), the second SIGNOFF PASS. In the regulator's rows kholdo_core is its extracted layout (capacitance only) and every other block is its leaf schematic with the kit's junction areas and estimated wire loads. Signoff's own table marks those rows "met on the schematic" because the other blocks are schematic. The extracted core in them was read in the run folders' netlists. The compensation bench simulates the core's leaves alone, so its rows are the schematic's. The model has not been written.
-
-| row | limit | tt | worst corner | netlist | status |
-|---|---|---|---|---|---|
-| full_chip_typical | 0 checks | 0 | | extracted core | met |
-| full_chip | 0 checks | 0 | 0 | extracted core | met |
-| output_noise, 10 Hz to 100 kHz, 5 mA | 60 uVrms | 19.5 uVrms | 23.9 uVrms | extracted core | met |
-| output_noise_stretch | 40 uVrms | 19.5 uVrms | 23.9 uVrms | extracted core | met (stretch) |
-| phase_margin, 0.1 and 5 mA | 50 deg or more | 71.6 / 72.8 deg | 70.6 deg | extracted core | met |
-| phase_margin_no_load | 50 deg or more | 69.1 deg | 68.1 deg | extracted core | met |
-| undershoot, 0.1 to 5 mA in 1 us | 250 mV | 103.7 mV | 138.1 mV | extracted core | met |
-| undershoot_extracted_core (drawn-core configuration) | 250 mV | 103.7 mV | 138.1 mV | extracted core, DRC and LVS clean | met |
-| settling after enable, 0.1 and 5 mA | 20 us | 8.2 / 8.2 us | 9.0 us | extracted core | met |
-| power_up, 1 us and 1 ms ramps | 20 us | 7.5 / 0.0 us | 8.1 us | extracted core | met |
-| psrr_1k, 5 mA | 45 dB or more | 99.5 dB | 93.2 dB | extracted core | met |
-| psrr_100k, 5 mA | 25 dB or more | 32.7 dB | 28.1 dB | extracted core | met |
-| output_accuracy, 16 mismatch samples, vin 2.0 and 3.6 V | 2 % | 0.178 % (worst sample) | 0.182 % | extracted core | met |
-| quiescent_current | 100 uA | 96.0 uA | | extracted core | met |
-| model_agreement | 15 % | | | | pending: no model yet |
-| logic_bench, logic_reset | 0 | | | | pending: no bench yet |
-| logic_setup_slack, logic_hold_slack, logic_route | 0 ns, 0 | | | | pending: no flow yet |
-| output_peaking, 0, 0.1 and 5 mA | 1.3 | 1.02 / 1.00 / 1.12 | 1.25 | extracted core | met |
-| compensation_phase_agreement | 10 deg | 0.95 deg | 1.17 deg | core leaves, schematic | met, model against schematic |
-| compensation_ugf_agreement | 20 % | 0.28 % | 0.34 % | core leaves, schematic | met, model against schematic |
-| compensation_damping | 0.5 or more | 0.58 | 0.57 | core leaves, schematic | met, model of the schematic |
-| full_chip_low_dvdd_high_vin (slow_cold, vin 3.6 V) | 0 checks | | 0 | extracted core | met |
-| power_up_overshoot | 1.32 V | 1.206 / 1.237 V | 1.250 V | extracted core | met |
-| line_step_low, 0 and 5 mA | 1.08 V or more | 1.158 / 1.165 V | 1.146 V | extracted core | met |
-| line_step_high, 0 and 5 mA | 1.32 V | 1.244 / 1.238 V | 1.256 V | extracted core | met |
-| register_cosim | 0 checks | 0 | 0 | RTL in d_cosim | met |
-| level_shifter, also at slow_cold with vin 3.6 V | 0 checks | 0 | 0 | schematic | met |
-| mode_logic, test_switches | 0 checks | 0 | 0 | schematic | met |
-
-The worst corner is taken over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) that each row runs at. The drawn core is 196 um by 277.5 um (54,390 um2). Its DRC, LVS and extraction pass in the drawn-core configuration, and our own rule script finds no LU.b or wide-metal spacing violation on its GDS. Both planted faults of this stage are caught: the soft start's timing capacitor tied straight to vin fails `line_step_low`, and Cm2 wired to v1 in the layout script fails LVS. The crossings of the ranges that no corner covers are in `doc/crossings.md`, all met. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
-
 ## Building and testing
 
-We need the `signoff` command, the project's sign-off, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The build also needs ngspice 45, xschem, Magic, Netgen, KLayout (with its Python module under `$PYTHON_EXE`), Icarus Verilog (iverilog and vvp), Tcl 8.6 with tcllib, and the ihp-sg13g2 kit under `$PDK_ROOT`.
+We need the `signoff` command, the project's sign-off, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The build also needs ngspice 45, xschem, Magic, Netgen, KLayout (with its Python module under `$PYTHON_EXE`), OpenVAF, Icarus Verilog (iverilog and vvp), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, gnuplot, Tcl 8.6 with tcllib, and the ihp-sg13g2 kit under `$PDK_ROOT`.
 
 ```
-make            # leaf netlists, the drawn core's GDS and LVS netlist, the register for d_cosim, the full-chip stimulus
-make test       # tcltest tests, the own layout-rule script on the core, then signoff run on every configuration in signoff/
-make crossings  # outside CI: the shortest benches at the crossings of the ranges, table in doc/crossings_runs.md
-make layout-plot  # the layout picture in doc/
+make               # leaf netlists, the drawn core's GDS and LVS netlist, the compiled model, the register for d_cosim, the full-chip stimulus
+make test          # tcltest tests, the own layout-rule script on the core, then signoff run on every configuration in signoff/
+make datasheet     # after make test: the characteristics tables of the datasheet and this README, and the plots
+make model-record  # outside CI: a 1 ms load profile on the model, recorded in doc/model_record.md
+make crossings     # outside CI: the shortest benches at the crossings of the ranges, table in doc/crossings_runs.md
+make flow          # the register through the stock OpenROAD flow alone, as the flow bench runs it
+make schematics    # the three typed-out schematics from their generators
+make layout-plot   # the layout picture in doc/
 ```
 
 `.ci/run` installs the Debian packages it uses, builds everything from source and runs `make test`.
@@ -92,7 +117,7 @@ make layout-plot  # the layout picture in doc/
 
 Pass on puts vin on vout, so it is entered only with vin lowered to 1.3 V in production test.
 
-## Design
+## Design notes
 
 - The leaf cells are xschem schematics in `schematic/`. The level shifter, mode logic and test switches are typed out by the scripts in `schematic/generate/`, and the others are edited as schematics. `spice/kholdo_core.spice` (error amplifier and compensation) and `spice/kholdo.spice` (the whole analog part) are hand-written SPICE above them.
 - The compensation network was found by a sweep of the loop bench, since the no-load placement of the pole-zero script asks for a Cm2 that breaks the undershoot row. The script checks the chosen network at every corner (see `doc/compensation.md`).
@@ -100,6 +125,8 @@ Pass on puts vin on vout, so it is entered only with vin lowered to 1.3 V in pro
 - kholdo_core is drawn by `layout/kholdo_core.tcl` in Magic with the kit's device procedures and explicit wires (196 um by 277.5 um, 92 devices with dummies), and every row of `signoff/kholdo.toml` simulates its extracted netlist. The input pair is a crossed common centroid in its own well, the load mirror is interdigitated, and Cm1 and Cm2 are 25 and 7 MIM units of 30 um with the bottom plate on vout. `signoff/kholdo_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the undershoot row). Our own script in `rules/` measures LU.b and the wide-metal spacing rules on the GDS.
 
 ![kholdo_core layout](doc/kholdo_core_layout.png)
+- The Verilog-A model in `model/` is fitted at each corner by the model bench from runs of the blocks alone: the input stage, gain stage and feed-forward device inside the extracted core with its ports held, the pass device from 0.05 to 6 mA at the corner's vin, the divider and the compensation branches by small-signal runs. It then runs the load step against the transistors with the extracted core. `make model-record` runs a 1 ms load profile on it (`doc/model_record.md`).
+- The test register has a self-checking testbench and a reset test in `verify/`, run in Icarus by the logic bench, and goes through the kit's stock OpenROAD flow by `flow/flow.tcl`, which times the routed block at the slow and fast corners one at a time.
 - The crossover is 0.3 to 0.6 MHz rather than the 1 to 2 MHz first planned. The faults found on the way are in `doc/failures.md`, and the review of the plan in `doc/design_review.rst`.
 - Every simulation runs with 100 source steps, 300 operating-point iterations and a 1 Tohm shunt on every node, and the benches that start from an operating point give ngspice a node set of the regulating state. Without these some operating points fell back to ngspice's transient search. Every bench now refuses a run whose log shows that fallback, and the noise, supply-rejection and quiescent benches refuse a figure unless vout lies within 2% of 1.2 V.
 
@@ -112,9 +139,12 @@ Pass on puts vin on vout, so it is entered only with vin lowered to 1.3 V in pro
 | benches/ | ngspice decks, the frame that every regulator deck includes (`frame.inc`), their Tcl measurements (`measure.tcl`, `post.tcl`) and the full-chip stimulus script |
 | benches/blocks/ | block benches of the level shifter, mode logic and test switches |
 | rtl/ | the test register in SystemVerilog |
+| verify/ | the register's self-checking testbench, its reset test and the logic bench script |
+| flow/ | the stock OpenROAD flow's configuration for the register, its constraints and the flow bench script |
+| model/ | the Verilog-A model, its fitting code and bench, and the long-record deck and script |
 | design/ | the pole-zero script, the compensation bench, and the crossings configuration with its table script |
 | layout/ | the Magic script of the drawn core, its EXTBlock fix-up and the layout picture script |
 | rules/ | our own measurement of LU.b and the wide-metal spacing rules |
 | signoff/ | the two sign-off configurations (the whole regulator, and the drawn core alone), their locked limits and the pending list |
 | tests/ | tcltest tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
-| doc/ | design review, failure notes, compensation notes, crossings, layout picture |
+| doc/ | datasheet with its plots and table script, design review, failure notes, compensation notes, crossings, the model's long record |

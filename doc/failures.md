@@ -77,3 +77,30 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Failed: TopMetal1 straps across a column of MIM units left some top plates unconnected in LVS.
 - Cause: the kit's TopMetal1 plate ends 0.2 um inside the MIM, and only a 1.64 um strip of each column reaches 0.9 um past it.
 - Fix: the straps join those strips.
+
+## Output above 1.32 V on a 100 us input ramp (recorded, not fixed)
+- Failed: the crossings run found vout at 1.3209 V at tt on a 100 us vin ramp with en high, 0.9 mV over the 1.32 V that a mode change may reach. Ramps of 1 us and 1 ms stay under 1.27 V.
+- Cause: below about 1.45 V of vin the input stage's tail has no headroom, so the loop idles, the gain stage's load pulls v2 low and vout follows vin about 0.11 V below it. On a 100 us ramp the loop takes over late, and vout peaks at 1.3209 V when vin is at 1.43 V (probe run of the power_up deck at tt, ramp 100 us). A 1 us ramp fires the soft start, and a 1 ms ramp is slow enough for the loop.
+- Fix: none yet. An under-voltage lockout that holds the regulator in power down below about 1.6 V would let the soft start start it. The case stays in `signoff/pending`.
+
+## Pass device capacitances read from the wrong terminal
+- Failed: the model's first fit gave the pass device a negative drain capacitance (-0.14 pF at tt), and the model's operating point stopped on the out-of-bounds parameter.
+- Cause: the gate capacitances were read from the source and drain currents with the gate driven. The device's charges are not reciprocal in saturation, so the drain's current under a gate drive is not the capacitance that the gate sees from the drain.
+- Fix: the model bench reads Cgg and Cgd from the gate's own current, with the gate and then the drain driven, and the drain capacitance from the drain's current less Cgd.
+
+## Gain-stage law fitted past the input device's saturation
+- Failed: at slow_cold and slow_hot the gain stage's ln^2 law fitted with an rms error of 28% in ln(I), with n2 at 0.06.
+- Cause: above about eight times the load current, the gain stage's input device leaves saturation at 2.0 V and the mirror's current flattens, which no ln^2 law follows.
+- Fix: the fit takes the points from 0.05 to 4 times the load current, which covers the step's pull-up and pull-down.
+
+## Input stage sweep too narrow at the hot corners
+- Failed: the fit's saturation check refused the input stage at slow_hot and fast_hot, where a sweep of 0.4 V either side of vref reached only 2.9 vlin.
+- Fix: the sweep spans 0.6 V either side. The wider sweep also raised the fitted tail current at the other corners, and the model's undershoot at slow_hot fell from 139 to 129 mV against 138 mV on the transistors.
+
+## Model operating point at low bias currents
+- Failed: with the bias resistor doubled (the planted fault), the model's operating point at slow_hot did not converge from all nodes at zero (singular matrix at vout and v1), and the step did not run.
+- Fix: the model's decks give a node set of 1.2 V on vout and 0.6 V on tap, as the transistor benches give theirs.
+
+## A pass device of 20 fingers caught by no row
+- Tried as the circuit fault that must move the model: the pass device drawn with 20 fingers instead of 40. The model follows it (pass gm at 5 mA from 21.3 to 15.4 mS at tt, and the model's undershoot from 95.7 to 124.5 mV against 103.7 to 134.7 mV on the transistors), but every row still holds. A pass device ten times larger lowers the undershoot, and one ten times smaller goes into dropout at 2.0 V, where the regulator's levels cannot be held and the model bench fails rather than catching it.
+- So the planted fault is the beta multiplier's resistor drawn twice as long (`bias_resistor_doubled`). Every fitted bias current falls to about a third (the gain stage's load from 8.6 to 3.1 uA at tt), and the model's undershoot reaches 254 mV at slow_cold and 285 mV at slow_hot, so `model_undershoot` catches it. The transistors give 263 and 298 mV there.

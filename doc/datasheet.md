@@ -1,0 +1,247 @@
+# KHOLDO: 1.2 V capless low-noise LDO regulator
+
+KHOLDO is a linear regulator for the biopotential front end of a wrist-worn monitor, on IHP SG13G2 with sg13_hv devices only. It makes 1.2 V, twice a 0.6 V reference, from a 2.0 to 3.6 V input, for loads of 0 to 5 mA. Its only output capacitance is 100 pF on chip. The loop has three gain stages with the pass PMOS as the third, and is stabilised by two series Rm-Cm branches from the output and a feed-forward transconductor. A serial test register selects normal mode, pass device fully on, the first-stage node on the analog test pin, and power down.
+
+## Features
+
+- 19.5 uVrms output noise from 10 Hz to 100 kHz at 5 mA (tt)
+- 96 uA quiescent current without load (tt)
+- No external capacitor: stable from 0 to 5 mA with 100 pF on chip, phase margin 68 degrees or more
+- Undershoot of 138 mV or less for a 0.1 to 5 mA step in 1 us, at every corner
+- Soft start at enable and on fast input ramps, output discharge in power down
+- Test modes through a 4-wire serial register on a 1.2 V digital supply
+- Verilog-A model, fitted from block simulations at each corner, for records too long for transistor simulation
+
+## Block diagram
+
+```
+ vref ──►┌─────────┐ v1  ┌─────────┐ v2  ┌──────────┐
+         │ input   ├──┬─►│ gain    ├──┬─►│ pass     ├──┬──► vout ── 100 pF, load
+ fb ────►│ stage   │  │  │ stage   │  │  │ PMOS     │  │
+  ▲      └─────────┘  │  └─────────┘  │  └──────────┘  │
+  │                   │  ┌──────────┐ │                │
+  │                   ├─►│ feed-    ├─┼────────────────┤
+  │                   │  │ forward  │ │                │
+  │                   │  └──────────┘ │                │
+  │                   └── Rm1 ── Cm1 ─┼────────────────┤
+  │                                   └─ Rm2 ── Cm2 ───┤
+  │                                                    │
+ tap ◄─────────── divider (rppd, gain 2) ◄─────────────┤
+  ▲                                                    │
+  └── soft start (at enable and on fast vin ramps)     └── discharge (power down)
+
+ bias (beta multiplier, start-up, power down) ──► every stage
+ en, pass_on, atest_on, power_down ──► level shifters ──► mode logic ──► test switches
+ kholdo_test_register (dvdd) ──► pass_on, atest_on, power_down
+```
+
+## Pins
+
+| pin | type | range | function |
+|---|---|---|---|
+| vin | supply | 2.0 to 3.6 V | regulator input |
+| vss | ground | 0 V | ground and substrate |
+| vout | output | 1.2 V | regulated output, 0 to 5 mA |
+| tap | output | 0.6 V | divider midpoint, tied to fb by the integrator |
+| fb | input | 0.6 V | error amplifier input |
+| vref | input | 0.6 V | reference |
+| atest | analog output | 0 to vin | first-stage node v1 through 200 kohm in atest mode |
+| dvdd | supply | 1.08 to 1.32 V | test register and level-shifter inputs |
+| en | input (dvdd) | 0 or dvdd | regulator on when high |
+| pass_on, atest_on, power_down | inputs (dvdd) | 0 or dvdd | one-hot test modes from the register |
+| sclk, sdi, sle, rst_n | inputs (dvdd) | 0 or dvdd | test register clock, data, load and reset |
+| sdo | output (dvdd) | 0 or dvdd | test register serial output |
+
+The regulator's macro edge carries tap and fb separately, and the integrator ties them. The register drives pass_on, atest_on and power_down.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| input voltage vin | 2.0 | 3.0 | 3.6 | V |
+| digital supply dvdd | 1.08 | 1.2 | 1.32 | V |
+| junction temperature | -20 | 27 | 85 | C |
+| load current | 0 | | 5 | mA |
+| load capacitance on chip (cap_cmim) | | 100 | | pF |
+| reference vref, through 1 kohm | | 0.6 | | V |
+| sclk frequency | | | 10 | MHz |
+
+The reference is taken as noiseless. The five corners are tt (3.0 V, 27 C), slow_cold and slow_hot (ss, 2.0 V, -20 and 85 C, passives wcs, dvdd 1.08 V) and fast_cold and fast_hot (ff, 3.6 V, -20 and 85 C, passives bcs, dvdd 1.32 V).
+
+## Electrical characteristics
+
+Every figure below comes from one sign-off run of this revision, `signoff run signoff/kholdo.toml`, whose values are in `build/signoff/kholdo/spec/values.csv`. Typical is the tt corner, and minimum and maximum are taken over the corners that each row runs at. In the regulator's rows kholdo_core is its extracted layout (capacitance only) and the other blocks are their schematics with the kit's junction areas and estimated wire loads. Signoff's own table marks those rows "on the schematic", because the other blocks are schematic. The table is written by `make datasheet` (`doc/characteristics.tcl`).
+
+<!-- characteristics: written by make datasheet (doc/characteristics.tcl) from build/signoff/kholdo/spec/values.csv -->
+| row | condition | min | typ | max | limit | unit | simulated | verdict |
+|---|---|---|---|---|---|---|---|---|
+| full_chip_typical | tt | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
+| full_chip | 5 corners | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
+| output_noise | 4 corners | 18.71 | 19.49 | 23.87 | <= 60 | uVrms | extracted core | met |
+| output_noise_stretch | 4 corners | 18.71 | 19.49 | 23.87 | <= 40 | uVrms | extracted core | met |
+| phase_margin | 5 corners, iload=0.0001 | 70.58 | 71.6 | 72.18 | >= 50 | deg | extracted core | met |
+| phase_margin | 5 corners, iload=0.005 | 71.95 | 72.85 | 73.06 | >= 50 | deg | extracted core | met |
+| phase_margin_no_load | 5 corners, iload=0 | 68.11 | 69.06 | 69.65 | >= 50 | deg | extracted core | met |
+| undershoot | 5 corners | 79.16 | 103.7 | 138.1 | <= 250 | mV | extracted core | met |
+| settling | 5 corners, iload=0.0001 | 5.803 | 8.196 | 9.019 | <= 20 | us | extracted core | met |
+| settling | 5 corners, iload=0.005 | 5.823 | 8.232 | 9.028 | <= 20 | us | extracted core | met |
+| power_up | 5 corners, ramp=1e-06 | 5.241 | 7.495 | 8.096 | <= 20 | us | extracted core | met |
+| power_up | 5 corners, ramp=0.001 | 0 | 0 | 0 | <= 20 | us | extracted core | met |
+| psrr_1k | 5 corners | 93.16 | 99.5 | 101.1 | >= 45 | dB | extracted core | met |
+| psrr_100k | 5 corners | 28.09 | 32.69 | 37.34 | >= 25 | dB | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=2.0 | 0.001701 | 0.08691 | 0.1821 | <= 2 | % | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=3.6 | 0.001264 | 0.08641 | 0.1815 | <= 2 | % | extracted core | met |
+| quiescent_current | tt | 96 | 96 | 96 | <= 100 | uA | extracted core | met |
+| model_agreement | tt | 7.185 | 7.185 | 7.185 | <= 15 | % | model, fitted from the extracted core | met |
+| logic_bench | one run | 0 | 0 | 0 | <= 0 | checks | RTL | met |
+| logic_reset | one run | 0 | 0 | 0 | <= 0 | outputs | RTL | met |
+| logic_setup_slack | one run | 19.53 | 19.53 | 19.53 | >= 0 | ns | routed register | met |
+| logic_hold_slack | one run | 0.104 | 0.104 | 0.104 | >= 0 | ns | routed register | met |
+| logic_route | one run | 0 | 0 | 0 | <= 0 | violations | routed register | met |
+| output_peaking | 5 corners, iload=0 | 0.9062 | 1.022 | 1.136 | <= 1.3 | ratio | extracted core | met |
+| output_peaking | 5 corners, iload=0.0001 | 0.9082 | 1 | 1.113 | <= 1.3 | ratio | extracted core | met |
+| output_peaking | 5 corners, iload=0.005 | 1.002 | 1.115 | 1.247 | <= 1.3 | ratio | extracted core | met |
+| compensation_phase_agreement | 5 corners | 0.7865 | 0.9489 | 1.173 | <= 10 | deg | core leaves, schematic | met |
+| compensation_ugf_agreement | 5 corners | 0.1896 | 0.2789 | 0.3411 | <= 20 | % | core leaves, schematic | met |
+| compensation_damping | 5 corners | 0.573 | 0.5763 | 0.6098 | >= 0.5 | ratio | core leaves, schematic | met |
+| full_chip_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | extracted core | met |
+| register_cosim | 5 corners | 0 | 0 | 0 | <= 0 | checks | RTL in d_cosim | met |
+| power_up_overshoot | 5 corners, ramp=1e-06 | 1.204 | 1.206 | 1.209 | <= 1.32 | V | extracted core | met |
+| power_up_overshoot | 5 corners, ramp=0.001 | 1.227 | 1.237 | 1.25 | <= 1.32 | V | extracted core | met |
+| level_shifter | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
+| level_shifter_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | schematic | met |
+| mode_logic | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
+| test_switches | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
+| line_step_low | 5 corners, iload=0 | 1.146 | 1.158 | 1.167 | >= 1.08 | V | extracted core | met |
+| line_step_low | 5 corners, iload=0.005 | 1.155 | 1.165 | 1.173 | >= 1.08 | V | extracted core | met |
+| line_step_high | 5 corners, iload=0 | 1.234 | 1.244 | 1.256 | <= 1.32 | V | extracted core | met |
+| line_step_high | 5 corners, iload=0.005 | 1.23 | 1.238 | 1.249 | <= 1.32 | V | extracted core | met |
+| model_undershoot | 5 corners | 72.68 | 96.24 | 129.3 | <= 250 | mV | model, fitted from the extracted core | met |
+| model_phase_margin | 5 corners | 72.1 | 72.85 | 73.18 | >= 50 | deg | model, fitted from the extracted core | met |
+<!-- end of characteristics -->
+
+The conditions of each row are those of its bench:
+
+| row | bench and conditions |
+|---|---|
+| output_noise | .noise from the reference source, integrated from 10 Hz to 100 kHz, 5 mA |
+| phase_margin, phase_margin_no_load | .ac with Tian's probe in the tap to fb tie, at 0.1 and 5 mA, and at no load |
+| undershoot | 0.1 to 5 mA step with 1 us edges, drop below the value before the step |
+| settling | en rising into a resistive load, time to stay within 1% of the final output |
+| power_up | vin ramp of 1 us and 1 ms with en high, settling after the ramp ends |
+| psrr_1k, psrr_100k | .ac on vin at 5 mA |
+| output_accuracy | 5 mA at vin 2.0 and 3.6 V, 16 mismatch samples a corner, error from 1.2 V before trim |
+| quiescent_current | mean vin current without load, tt |
+| output_peaking | largest \|Zout\| 2 pi f CL from 1 kHz to 1 GHz with the loop closed |
+| line_step_low, line_step_high | vin stepping 2.0 to 3.6 V and back with 5 us edges while regulating, 0 and 5 mA |
+| power_up_overshoot | largest output during the two power-up ramps |
+| model_agreement, model_undershoot, model_phase_margin | the model bench, described under Behavioural model |
+
+## Typical performance curves
+
+Each plot is written by `make plots` (`doc/plots.tcl`) from the run folders of the same sign-off run.
+
+![Output noise density](noise_density.png)
+
+![Loop gain and phase](loop_gain.png)
+
+![Supply rejection](supply_rejection.png)
+
+![Load step](load_step.png)
+
+![Enable settling](enable_settling.png)
+
+## Line and load transients
+
+The line-step rows cover vin steps of 2.0 to 3.6 V and back with 5 us edges. Faster edges and recovery from dropout were run once on the schematic core before the layout and are given here as recorded (`signoff sim signoff/kholdo.toml line_step --corner tt,slow_cold --at iload=0,5e-3 --at edge=1e-6`, and with `--at edge=1e-5 --at vin_low=1.3`):
+
+| event | tt | slow_cold |
+|---|---|---|
+| vin 3.6 to 2.0 V in 1 us at 5 mA, lowest vout | 0.36 V | 0.15 V |
+| the same, highest vout after it | 1.44 V | |
+| vin 2.0 to 3.6 V in 1 us, vout range | 1.06 to 1.35 V | |
+| vin from 1.3 V (dropout) to 3.6 V in 10 us at 5 mA, highest vout | 1.54 V | 1.63 V |
+
+A falling edge of 1 us drags the pass gate with vin, and Cm2 then draws about 15 mA from the output. In dropout the loop winds up, and vout follows vin until v1 slews back through Cm1. Keep vin edges at 5 us or slower while regulating, and raise vin out of dropout with en low.
+
+The load step of the undershoot row also shows the output after the step and after its release (5 to 0.1 mA in 1 us), read from the load-step waveforms of the same sign-off run:
+
+| corner | highest vout after the step | highest vout after the release | lowest vout after the release |
+|---|---|---|---|
+| tt | 1.252 V | 1.252 V | 1.145 V |
+| slow_cold | 1.276 V | 1.258 V | 1.146 V |
+| slow_hot | 1.285 V | 1.275 V | 1.133 V |
+| fast_cold | 1.227 V | 1.238 V | 1.155 V |
+| fast_hot | 1.236 V | 1.250 V | 1.143 V |
+
+After a release the output rises briefly and then dips further below 1.2 V than it rose, because the loop has to pull v2 back up through the gain stage's mirror. No row of the specification bounds it, and the output is back within 1% in under 3 us.
+
+## Test modes and register
+
+| mode | code | action |
+|---|---|---|
+| normal | 00 | all test switches open |
+| pass on | 01 | v1 and v2 to vss, so vout follows vin |
+| atest | 10 | v1 to atest through a transmission gate and 200 kohm, regulation continues |
+| power down | 11, or en low | bias off, v1 to vss, v2 to vin, output discharged, no path from vin |
+
+Power down wins over every test mode, and pass on and atest act only while en is high. With dvdd absent every level shifter settles to its inactive level, so the regulator is off and no test mode is set.
+
+The register shifts an 8-bit frame on the rising edge of sclk, MSB first, and applies it on the rising edge of sle. No output changes while a frame shifts. sdo carries the frame's MSB.
+
+| bits | field | value |
+|---|---|---|
+| 7:4 | key | 1010, otherwise the frame is ignored |
+| 3:2 | reserved | 00, otherwise the frame is ignored |
+| 1:0 | code | mode as above |
+
+A frame with a wrong key or reserved bits keeps the present mode. rst_n low gives normal mode at once, and the register must be reset before en rises. The rising edge of sle must keep clear of the rising edges of sclk, since sle clocks the code and mode flip-flops directly.
+
+The register was taken through the kit's stock OpenROAD flow (`flow/`, platform ihp-sg13g2) at a 10 MHz sclk, with sle as a second clock of the same period whose rising edge falls midway between sclk's. Timing is signed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate. The figures come from the flow bench of the same sign-off run.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 19.53 ns | 19.69 ns |
+| worst hold slack | 0.32 ns | 0.10 ns |
+| detailed-route violations | 0 | |
+
+The routed block holds 13 flip-flops and 16 logic cells on a die of 89.28 um by 94.5 um. The self-checking testbench (295,334 checks, every code from every mode, all wrong keys and reserved patterns, frames of 7 and 9 bits, sle during shifting, resets at many points) and the Icarus reset test find no failure and no unknown output.
+
+## Production test
+
+The sequence below is the one that the full-chip bench runs at every corner, with the register in d_cosim and the level shifters, mode logic and switches as transistors. Frames are written as key, reserved bits and code.
+
+1. Apply dvdd and vin with en low, hold rst_n low, then release it. The register is in normal mode.
+2. Raise en. Check vout within 2% of 1.2 V at 0.1 and at 5 mA.
+3. Shift in 1011_00_11 and pulse sle. The key is wrong, so the mode must not change.
+4. Shift in 1010_00_10 for atest, with the tester's 10 pF at 0 V on the pin. vout stays under 1.32 V, and atest settles within 10 mV of v1. Read it with a meter of 100 Mohm or more.
+5. Shift in 1010_00_00 for normal mode, then lower vin to 1.3 V.
+6. Shift in 1010_00_01 for pass on. vout comes within 10% of vin at 1 mA, which tests the pass device and its gate switch.
+7. Lower en with pass on still stored. vin draws under 1 uA.
+8. Shift in 1010_00_00, raise vin back to its level with en low, then raise en.
+9. Shift in 1010_00_11 for power down. vin draws under 1 uA, and vout falls under 0.1 V.
+10. Shift in 1010_00_00. vout settles within 1% of 1.2 V in 20 us.
+
+vin must be raised out of dropout with en low (step 8), because the loop winds up in dropout (see Line and load transients). The bench then removes dvdd and ramps vin up in 1 us and in 1 ms, and vout must stay under 0.1 V through both.
+
+## Layout
+
+The error amplifier with its compensation network (kholdo_core) is drawn in Magic by `layout/kholdo_core.tcl` with the kit's device procedures and explicit wires. It measures 196 um by 277.5 um (54,390 um2) with 92 devices including dummies, most of it the 25 and 7 MIM units of Cm1 and Cm2. The input pair is a crossed common centroid in its own well, and the load mirror is interdigitated. The drawn-core configuration, `signoff run signoff/kholdo_core.toml`, passes DRC, LVS and extraction, and its load step with the extracted core gives 79.2 to 138.1 mV over the corners (limit 250 mV). The other blocks are schematic in every figure here.
+
+![kholdo_core layout](kholdo_core_layout.png)
+
+## Behavioural model
+
+The Verilog-A model (`model/kholdo.va`, compiled by OpenVAF, continuous time only) follows the loop's equations. Each stage is a transconductance with its output resistance and capacitance. The input stage's current saturates as itail tanh(vd / vlin1), and the gain stage can pull v2 up without limit but sink no more than its load current. The pass device and the feed-forward device follow I = Is ln^2(1 + exp((V - Vt) / (2 n UT))), and the pass device's gate capacitances move between their values at the two ends of the load step. Rm1-Cm1, Rm2-Cm2 and the divider complete it.
+
+The model bench fits the parameters at each corner from runs of the blocks alone. The input stage, gain stage and feed-forward device are swept inside the extracted core with its ports held, so a slip in the layout moves the model too. The pass device is swept from 0.05 to 6 mA at the corner's vin, and the divider and bias are their schematics. It then runs the 0.1 to 5 mA step with 1 us edges on the model and on the transistors with the extracted core.
+
+| figure (model bench, same sign-off run) | tt | over the corners |
+|---|---|---|
+| undershoot, transistors with the extracted core | 103.7 mV | 79.2 to 138.1 mV |
+| undershoot, model | 96.2 mV | 72.7 to 129.3 mV |
+| difference (model_agreement, limit 15% at tt) | 7.2% | 6.4 to 8.4% |
+| model phase margin, worst of 0.1 and 5 mA | 72.9 deg | 72.0 to 73.2 deg |
+| pass device gm at 0.15, 1 and 5 mA, fitted | 2.46, 8.98, 21.3 mS | |
+
+The model runs the 1 ms load profile of `make model-record` in under 0.4 s of CPU time. Its result is in [model_record.md](model_record.md).
