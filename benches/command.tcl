@@ -57,3 +57,33 @@ proc command::ngspice {dir name deck} {
 proc command::prologue {title} {
     return "* $title\n.include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
 }
+
+# A bench's own deck with the header and netlist included after its title line.
+proc command::bench_deck {bench} {
+    set lines [split [measure::read_file [file join $::root benches $bench.sp] "the $bench bench"] \n]
+    return "[lindex $lines 0]\n.include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n[join [lrange $lines 1 end] \n]"
+}
+
+# OPERATING-POINT VALUES
+# .control lines that echo each expression as "value NAME NUMBER", and the reader of those lines.
+
+proc command::echo_lines {pairs} {
+    set text ""
+    foreach {name expression} $pairs {
+        append text "let value_$name = $expression\necho \"value $name \$&value_$name\"\n"
+    }
+    return $text
+}
+
+proc command::echoed {log names} {
+    set values {}
+    foreach {-> name value} [regexp -all -inline -line {^value (\w+) (\S+)$} $log] {
+        dict set values $name [measure::spice_number $value]
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "command bench: the run printed no $name"
+        }
+    }
+    return $values
+}

@@ -225,6 +225,11 @@ proc measure::minimum {table from to} {
     return $low
 }
 
+# Fall of a waveform from its value at from to its lowest up to to.
+proc measure::drop {table from to} {
+    expr {[value_at $table $from] - [minimum $table $from $to]}
+}
+
 proc measure::maximum {table from to} {
     set high {}
     foreach point [window $table $from $to] {

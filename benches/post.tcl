@@ -67,10 +67,7 @@ proc bench_supply_rejection {} {
 
 proc bench_load_step {} {
     set vout [waveform vout.txt]
-    set start [param step_start]
-    set before [measure::value_at $vout $start]
-    set low [measure::minimum $vout $start [param step_end]]
-    figure undershoot_mv [expr {1e3 * ($before - $low)}]
+    figure undershoot_mv [expr {1e3 * [measure::drop $vout [param step_start] [param step_end]]}]
 }
 
 proc bench_line_step {} {

@@ -87,18 +87,8 @@ proc compensation::parse_params {text {source parameters}} {
     return [check_params $params $source]
 }
 
-# The whole text of a file; what names the file in the message when it cannot be opened.
-proc compensation::slurp {path what} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $what: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc compensation::read_params {path} {
-    return [parse_params [slurp $path "parameter file"] $path]
+    return [parse_params [measure::read_file $path "parameter file"] $path]
 }
 
 # POLYNOMIALS
@@ -752,7 +742,7 @@ proc compensation::hz_pairs {pairs} {
 # Three columns per line: frequency in Hz, real and imaginary part of T.
 
 proc compensation::read_ac {path} {
-    set text [slurp $path "loop result"]
+    set text [measure::read_file $path "loop result"]
     set points {}
     set previous ""
     foreach {line_number fields} [records $text $path 3 "frequency real imag"] {

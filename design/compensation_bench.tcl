@@ -28,8 +28,8 @@ proc bench::surroundings {load {hint 1}} {
 # Copies of kholdo and kholdo_core without the compensation network, with v1 and v2 brought out,
 # so that every node of the model can be held and probed. They follow the hand-written levels.
 proc bench::open_levels {} {
-    set core [compensation::slurp [file join $::root spice kholdo_core.spice] "kholdo_core"]
-    set top [compensation::slurp [file join $::root spice kholdo.spice] "kholdo"]
+    set core [measure::read_file [file join $::root spice kholdo_core.spice] "kholdo_core"]
+    set top [measure::read_file [file join $::root spice kholdo.spice] "kholdo"]
     if {![regsub -line {^xcompensation .*$} $core {} core]} {
         error "compensation bench: kholdo_core has no xcompensation instance"
     }
@@ -52,21 +52,9 @@ proc bench::operating_point {dir load} {
     append deck "xdut vin 0 vout tap tap vref atest dvdd en pass_on atest_on power_down kholdo\n"
     append deck [surroundings $load]
     append deck ".control\nop\n"
-    foreach {name node} {v1 xdut.v1 v2 xdut.v2 vout vout tap tap} {
-        append deck "let node_$name = v($node)\necho \"node $name \$&node_$name\"\n"
-    }
+    append deck [command::echo_lines {v1 v(xdut.v1) v2 v(xdut.v2) vout v(vout) tap v(tap)}]
     append deck ".endc\n.end\n"
-    set log [ngspice $dir op_$load $deck]
-    set nodes {}
-    foreach {-> name value} [regexp -all -inline -line {^node (\w+) (\S+)$} $log] {
-        dict set nodes $name [measure::spice_number $value]
-    }
-    foreach name {v1 v2 vout tap} {
-        if {![dict exists $nodes $name]} {
-            error "compensation bench: the operating point gave no $name"
-        }
-    }
-    return $nodes
+    command::echoed [ngspice $dir op_$load $deck] {v1 v2 vout tap}
 }
 
 # ADMITTANCES
@@ -192,10 +180,7 @@ proc bench::params_text {p} {
 # LOOP BENCH .AC
 
 proc bench::loop_ac {dir load} {
-    set deck [compensation::slurp [file join $::root benches loop.sp] "the loop bench"]
-    set lines [split $deck \n]
-    set deck "[lindex $lines 0]\n.include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
-    append deck [join [lrange $lines 1 end] \n]
+    set deck [command::bench_deck loop]
     append deck "\n.param iload=$load\n"
     set run [file join $dir loop_$load]
     file mkdir $run

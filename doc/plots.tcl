@@ -183,17 +183,28 @@ set key top right
 } "plot [join $curves {, }]\n"
 }
 
-proc plots::load_step {root} {
-    variable load_step_corners
+# Data blocks and plot clauses of vout against the time after a deck's event (its .param named
+# param), for runs given as {corner load label}, each starting lead seconds before the event.
+proc plots::time_curves {root bench param lead runs} {
     set script ""
     set curves {}
-    foreach corner $load_step_corners index {0 1} {
-        set run [run $root load_step $corner 5e-3]
-        set start [measure::deck_param [file join $run run.sp] step_start]
+    set index 0
+    foreach spec $runs {
+        lassign $spec corner load label
+        set run [run $root $bench $corner $load]
+        set start [measure::deck_param [file join $run run.sp] $param]
         set vout [measure::read_table [file join $run vout.txt] 2]
-        append script [datablock vout$index [microseconds $vout $start [expr {$start - 5e-6}]]]
-        lappend curves [format {$vout%d using 1:2 with lines linewidth 2 title "%s" noenhanced} $index $corner]
+        append script [datablock vout$index [microseconds $vout $start [expr {$start - $lead}]]]
+        lappend curves [format {$vout%d using 1:2 with lines linewidth 2 title "%s" noenhanced} $index $label]
+        incr index
     }
+    list $script $curves
+}
+
+proc plots::load_step {root} {
+    variable load_step_corners
+    lassign [time_curves $root load_step step_start 5e-6 \
+                 [lmap corner $load_step_corners {list $corner 5e-3 $corner}]] script curves
     append script {
 set title "Load step from 0.1 to 5 mA and back"
 set xlabel "time after the step (us)"
@@ -204,15 +215,7 @@ set key bottom right
 }
 
 proc plots::enable {root} {
-    set script ""
-    set curves {}
-    foreach load {1e-4 5e-3} label {"0.1 mA" "5 mA"} index {0 1} {
-        set run [run $root enable tt $load]
-        set start [measure::deck_param [file join $run run.sp] enable_at]
-        set vout [measure::read_table [file join $run vout.txt] 2]
-        append script [datablock vout$index [microseconds $vout $start [expr {$start - 2e-6}]]]
-        lappend curves [format {$vout%d using 1:2 with lines linewidth 2 title "%s" noenhanced} $index $label]
-    }
+    lassign [time_curves $root enable enable_at 2e-6 {{tt 1e-4 "0.1 mA"} {tt 5e-3 "5 mA"}}] script curves
     append script {
 set title "Output after enable at tt"
 set xlabel "time after en rises (us)"

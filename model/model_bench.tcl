@@ -11,11 +11,13 @@ namespace eval model {
     variable gm_currents {0.15e-3 1e-3 5e-3}
     variable pass_sweep {0.05e-3 6e-3}
     variable ac_hz 1e6
+    variable omega [expr {2 * acos(-1) * $ac_hz}]
+    variable ac_command "ac dec 10 $ac_hz [expr {2 * $ac_hz}]"
     variable osdi [file join $::root build model kholdo.osdi]
 }
 
 # FILES AND SIMULATOR
-foreach name {env write ngspice prologue} {
+foreach name {env write ngspice prologue echo_lines echoed} {
     interp alias {} ::model::$name {} ::command::$name
 }
 
@@ -24,28 +26,7 @@ proc model::spiceinit {dir} {
     command::spiceinit $dir [list $osdi]
 }
 
-proc model::echoed {log names} {
-    set values {}
-    foreach {-> name value} [regexp -all -inline -line {^value (\w+) (\S+)$} $log] {
-        dict set values $name [measure::spice_number $value]
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "model bench: the run printed no $name"
-        }
-    }
-    return $values
-}
-
-proc model::echo_lines {pairs} {
-    set text ""
-    foreach {name expression} $pairs {
-        append text "let value_$name = $expression\necho \"value $name \$&value_$name\"\n"
-    }
-    return $text
-}
-
-# Columns 1 and 2 of a wrdata table as a curve {x y}, with x rising.
+# The first column of a wrdata table against another, as a curve {x y} with x rising.
 proc model::curve {path columns {column 1} {sign 1}} {
     set rows [measure::read_table $path $columns]
     lmap row $rows {list [lindex $row 0] [expr {$sign * [lindex $row $column]}]}
@@ -99,9 +80,9 @@ proc model::core_sweeps {dir levels v2_light} {
     ngspice $dir core_dc $deck
 }
 
-# Each held port driven in turn: drive_P.txt holds the currents into the four ports.
+# Each held port driven in turn: core_drive_P.txt holds the currents into the four ports.
 proc model::core_admittances {dir levels} {
-    variable ac_hz
+    variable ac_command
     set ports {fb v1 v2 vout}
     set deck [core_frame "core admittances" $levels]
     append deck ".control\nset wr_singlescale\nset wr_vecnames\nop\n"
@@ -109,7 +90,7 @@ proc model::core_admittances {dir levels} {
         foreach port $ports {
             append deck "alter vhold_$port acmag=[expr {$port eq $drive}]\n"
         }
-        append deck "ac dec 10 $ac_hz [expr {2 * $ac_hz}]\n"
+        append deck "$ac_command\n"
         append deck "wrdata core_drive_$drive.txt [join [lmap port $ports {string cat i(vhold_$port)}]]\n"
     }
     append deck ".endc\n.end\n"
@@ -144,16 +125,16 @@ proc model::pass_sweeps {dir vin vout} {
 # drain driven. The device's charges are not reciprocal, and the gate's charge is what the loop
 # moves. Cgs (with Cgb, the well being on vin) is the rest of Cgg.
 proc model::pass_capacitances {dir vin v2 vout name} {
-    variable ac_hz
+    variable ac_command
+    variable omega
     set deck [prologue "pass device capacitances, $name"]
     append deck "xpass vin v2 vout kholdo_pass\nvsupply vin 0 dc $vin ac 0\nvhold_v2 v2 0 dc $v2 ac 1\nvhold_vout vout 0 dc $vout ac 0\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\nop\n"
-    append deck "ac dec 10 $ac_hz [expr {2 * $ac_hz}]\nwrdata pass_gate_$name.txt i(vhold_v2)\n"
+    append deck "$ac_command\nwrdata pass_gate_$name.txt i(vhold_v2)\n"
     append deck "alter vhold_v2 acmag=0\nalter vhold_vout acmag=1\n"
-    append deck "ac dec 10 $ac_hz [expr {2 * $ac_hz}]\nwrdata pass_drain_$name.txt i(vhold_v2) i(vhold_vout)\n"
+    append deck "$ac_command\nwrdata pass_drain_$name.txt i(vhold_v2) i(vhold_vout)\n"
     append deck ".endc\n.end\n"
     ngspice $dir pass_ac_$name $deck
-    set omega [expr {2 * acos(-1) * $ac_hz}]
     set gate [lindex [measure::read_table [file join $dir pass_gate_$name.txt] 3] 0]
     set drain [lindex [measure::read_table [file join $dir pass_drain_$name.txt] 5] 0]
     set cgg [expr {-[lindex $gate 2] / $omega}]
@@ -165,18 +146,18 @@ proc model::pass_capacitances {dir vin v2 vout name} {
 # DIVIDER ALONE
 
 proc model::divider {dir vout} {
-    variable ac_hz
+    variable ac_command
+    variable omega
     set deck [prologue "divider"]
     append deck "xdivider vout tap 0 kholdo_divider\nvhold_vout vout 0 dc $vout ac 0\nitap 0 tap dc 0 ac 1\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\nop\n"
     append deck [echo_lines {tap v(tap) current -i(vhold_vout)}]
-    append deck "ac dec 10 $ac_hz [expr {2 * $ac_hz}]\nwrdata divider_tap.txt v(tap)\n.endc\n.end\n"
+    append deck "$ac_command\nwrdata divider_tap.txt v(tap)\n.endc\n.end\n"
     set values [echoed [ngspice $dir divider $deck] {tap current}]
     set total [expr {$vout / [dict get $values current]}]
     set r2 [expr {$total * [dict get $values tap] / $vout}]
     set row [lindex [measure::read_table [file join $dir divider_tap.txt] 3] 0]
     set admittance [measure::cdiv {1.0 0.0} [lrange $row 1 2]]
-    set omega [expr {2 * acos(-1) * $ac_hz}]
     dict create r1 [expr {$total - $r2}] r2 $r2 ctap [expr {[lindex $admittance 1] / $omega}]
 }
 
@@ -187,8 +168,7 @@ proc model::fit_parameters {dir ops ut} {
     variable light
     variable heavy
     variable pass_sweep
-    variable ac_hz
-    set omega [expr {2 * acos(-1) * $ac_hz}]
+    variable omega
     set levels [dict get $ops $heavy]
     dict set levels fb [dict get $levels tap]
     set vin [dict get $levels vin]
@@ -342,23 +322,19 @@ proc model::model_settings {dir} {
 }
 
 proc model::bench_deck {bench instance extra} {
-    set deck [measure::read_file [file join $::root benches $bench.sp] "the $bench bench"]
-    set lines [split $deck \n]
-    set title [lindex $lines 0]
-    set body [join [lrange $lines 1 end] \n]
+    set deck [command::bench_deck $bench]
     if {$instance ne ""} {
-        if {![regsub -line {^xdut .* kholdo$} $body $instance body]} {
+        if {![regsub -line {^xdut .* kholdo$} $deck $instance deck]} {
             error "model bench: the $bench bench has no xdut kholdo line"
         }
     }
-    return "$title\n.include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n$body\n$extra"
+    return "$deck\n$extra"
 }
 
 proc model::undershoot {dir deck} {
     set start [measure::deck_param $deck step_start]
     set stop [measure::deck_param $deck step_end]
-    set vout [curve [file join $dir vout.txt] 2]
-    expr {1e3 * ([measure::value_at $vout $start] - [measure::minimum $vout $start $stop])}
+    expr {1e3 * [measure::drop [curve [file join $dir vout.txt] 2] $start $stop]}
 }
 
 proc model::step {dir name instance extra} {

@@ -154,7 +154,7 @@ test params-7 {negative and zero values fail where they make no sense} -body {
 
 test params-8 {missing file fails} -body {
     compensation::read_params [file join $cases no_such.params]
-} -returnCodes error -match glob -result {cannot read parameter file*}
+} -returnCodes error -match glob -result {measure: no parameter file *}
 
 test params-9 {the command exits non-zero on a bad file} -body {
     set bad [makeFile [regsub {gmf 14.9m} $complete {}] bad.params]
@@ -409,7 +409,7 @@ test ac-4 {phase of the wrong sign is caught} -body {
 
 test ac-5 {missing file fails} -body {
     compensation::ac_margins [file join [temporaryDirectory] no_such.ac]
-} -returnCodes error -match glob -result {cannot read loop result*}
+} -returnCodes error -match glob -result {measure: no loop result *}
 
 test ac-6 {garbled line fails} -body {
     set lines [split [viewFile [write_loop good.ac $t0 $f1 $f2]] \n]

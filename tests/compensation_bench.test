@@ -68,7 +68,7 @@ test open_levels-1 {the copies without the network keep every other instance} -b
 test ngspice-1 {a run whose operating point came from the transient fallback is refused} -body {
     set dir [file join [temporaryDirectory] fallback]
     file mkdir $dir
-    set deck [compensation::slurp [file join $::root tests cases transient_fallback.sp] "test deck"]
+    set deck [measure::read_file [file join $::root tests cases transient_fallback.sp] "test deck"]
     set refused [catch {bench::ngspice $dir fallback $deck} message]
     set normal [catch {bench::ngspice $dir normal [regsub -line {^\.option .*$} $deck {}]}]
     file delete -force $dir

@@ -251,6 +251,20 @@ test extremes-1 {minimum and maximum inside a window} -body {
     list [measure::minimum $wave 0 4] [measure::maximum $wave 0 4] [measure::minimum $wave 2.5 4] [measure::value_at $wave 2.5]
 } -result {0.9 1.3 1.2 1.1}
 
+test drop-1 {fall from the value at the start of the window to its lowest point} -body {
+    set wave {{0 1.2} {1 1.2} {2 1.1} {3 0.95} {4 1.25} {5 1.2}}
+    list [measure::drop $wave 1 5] [measure::drop $wave 3 5]
+} -result {0.25 0.0}
+
+test drop-2 {a waveform that only rises gives no fall, and a dip before the window is not counted} -body {
+    set wave {{0 0.9} {1 1.0} {2 1.1} {3 1.2}}
+    measure::drop $wave 1 3
+} -result 0.0
+
+test drop-3 {a window outside the record fails} -body {
+    measure::drop {{0 1.2} {1 1.1}} 0 2
+} -returnCodes error -match glob -result {*not inside the waveform*}
+
 test window-1 {a window outside the record fails} -body {
     measure::maximum {{0 1.0} {1 1.0}} 0 2
 } -returnCodes error -match glob -result {*not inside the waveform*}
