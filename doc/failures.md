@@ -84,17 +84,17 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Fix: none yet. An under-voltage lockout that holds the regulator in power down below about 1.6 V would let the soft start start it. The case stays in `signoff/pending`.
 
 ## Pass device capacitances read from the wrong terminal
-- Failed: the model's first fit gave the pass device a negative drain capacitance (-0.14 pF at tt), and the model's operating point stopped on the out-of-bounds parameter.
+- Failed: the model's first fit gave the pass device a negative drain capacitance (-0.14 pF at tt, model bench run by hand on the extracted core's netlist), and the model's operating point stopped on the out-of-bounds parameter.
 - Cause: the gate capacitances were read from the source and drain currents with the gate driven. The device's charges are not reciprocal in saturation, so the drain's current under a gate drive is not the capacitance that the gate sees from the drain.
 - Fix: the model bench reads Cgg and Cgd from the gate's own current, with the gate and then the drain driven, and the drain capacitance from the drain's current less Cgd.
 
 ## Gain-stage law fitted past the input device's saturation
-- Failed: at slow_cold and slow_hot the gain stage's ln^2 law fitted with an rms error of 28% in ln(I), with n2 at 0.06.
+- Failed: at slow_cold and slow_hot the gain stage's ln^2 law fitted with an rms error of 28% in ln(I), with n2 at 0.06 (`signoff sim` of the model bench at the five corners, extracted core).
 - Cause: above about eight times the load current, the gain stage's input device leaves saturation at 2.0 V and the mirror's current flattens, which no ln^2 law follows.
 - Fix: the fit takes the points from 0.05 to 4 times the load current, which covers the step's pull-up and pull-down.
 
 ## Input stage sweep too narrow at the hot corners
-- Failed: the fit's saturation check refused the input stage at slow_hot and fast_hot, where a sweep of 0.4 V either side of vref reached only 2.9 vlin.
+- Failed: the fit's saturation check refused the input stage at slow_hot and fast_hot, where a sweep of 0.4 V either side of vref reached only 2.9 vlin (the fault check of `bias_resistor_doubled`, whose run without the fault includes the model bench at every corner).
 - Fix: the sweep spans 0.6 V either side. The wider sweep also raised the fitted tail current at the other corners, and the model's undershoot at slow_hot fell from 139 to 129 mV against 138 mV on the transistors.
 
 ## Model operating point at low bias currents
@@ -102,5 +102,5 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Fix: the model's decks give a node set of 1.2 V on vout and 0.6 V on tap, as the transistor benches give theirs.
 
 ## A pass device of 20 fingers caught by no row
-- Tried as the circuit fault that must move the model: the pass device drawn with 20 fingers instead of 40. The model follows it (pass gm at 5 mA from 21.3 to 15.4 mS at tt, and the model's undershoot from 95.7 to 124.5 mV against 103.7 to 134.7 mV on the transistors), but every row still holds. A pass device ten times larger lowers the undershoot, and one ten times smaller goes into dropout at 2.0 V, where the regulator's levels cannot be held and the model bench fails rather than catching it.
-- So the planted fault is the beta multiplier's resistor drawn twice as long (`bias_resistor_doubled`). Every fitted bias current falls to about a third (the gain stage's load from 8.6 to 3.1 uA at tt), and the model's undershoot reaches 254 mV at slow_cold and 285 mV at slow_hot, so `model_undershoot` catches it. The transistors give 263 and 298 mV there.
+- Tried as the circuit fault that must move the model: the pass device drawn with 20 fingers instead of 40, in a copy of the netlist run through the model bench by hand at tt and fast_cold (extracted core). The model follows it (pass gm at 5 mA from 21.3 to 15.4 mS at tt, and the model's undershoot from 95.7 to 124.5 mV against 103.7 to 134.7 mV on the transistors), but every row still holds. A pass device ten times larger lowers the undershoot, and one ten times smaller goes into dropout at 2.0 V, where the regulator's levels cannot be held and the model bench fails rather than catching it.
+- So the planted fault is the beta multiplier's resistor drawn twice as long (`bias_resistor_doubled`). Every fitted bias current falls to about a third (the gain stage's load from 8.6 to 3.1 uA at tt), and the model's undershoot reaches 254 mV at slow_cold and 285 mV at slow_hot, so `model_undershoot` catches it. The transistors give 263 and 298 mV there (model bench on a copy of the netlist, extracted core). The fault check of `signoff run signoff/kholdo.toml` gives the same 285 mV.
