@@ -1,6 +1,6 @@
 # Post-processing of one bench run: reads the tables in SIGNOFF_DIR and prints its figures
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
 
 proc figure {name value} {
     puts [format "%s = %.6g" $name $value]

@@ -1,6 +1,6 @@
 package require Tcl 8.6
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
 
 namespace eval compensation {
     variable names {gm1 gm2 gmL gmf Ro1 Ro2 RL Co1 Co2 CL Cgd Cfb Rfb beta0 Rm1 Cm1 Rm2 Cm2}

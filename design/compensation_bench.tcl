@@ -4,8 +4,8 @@
 set root [pwd]
 set env(ROOT) $root
 source [file join $root design compensation.tcl]
-source [file join $root benches measure.tcl]
-source [file join $root benches command.tcl]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl command.tcl]
 
 namespace eval bench {
     variable loads {0 1e-4 5e-3}

@@ -3,7 +3,7 @@
 # The csv's netlist column is left out, since signoff sim marks every run schematic even where a
 # drawn cell is simulated from its extraction.
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
 
 namespace eval crossings {}
 

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 set flow_dir [file dirname [file normalize [info script]]]
-source [file join [file dirname $flow_dir] benches measure.tcl]
+source [file join [file dirname $flow_dir] tcl measure.tcl]
 
 # REPORT PARSING
 proc flow_slack {text what} {

@@ -1,7 +1,7 @@
 set root [pwd]
 set env(ROOT) $root
-source [file join $root benches measure.tcl]
-source [file join $root benches command.tcl]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl command.tcl]
 source [file join $root model fit.tcl]
 
 namespace eval model {

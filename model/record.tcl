@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches measure.tcl]
+source [file join $root tcl measure.tcl]
 
 namespace eval record {
     variable nominal 1.2

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
 
 proc write_file {name text} {
     set path [makeFile {} $name]

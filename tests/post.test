@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches measure.tcl]
+source [file join $root tcl measure.tcl]
 
 # The logs come from ngspice itself, on a deck whose operating point is forced into the transient
 # fallback and on the same deck with its normal methods.

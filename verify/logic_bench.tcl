@@ -1,6 +1,6 @@
 package require Tcl 8.6
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
 
 namespace eval logic_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]

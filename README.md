@@ -136,7 +136,8 @@ Pass on puts vin on vout, so it is entered only with vin lowered to 1.3 V in pro
 |---|---|
 | schematic/ | xschem leaf cells, and the scripts that type out three of them |
 | spice/ | hand-written SPICE levels above the leaves |
-| benches/ | ngspice decks, the frame that every regulator deck includes (`frame.inc`), their Tcl measurements (`measure.tcl`, `post.tcl`) and the full-chip stimulus script |
+| benches/ | ngspice decks, the frame that every regulator deck includes (`frame.inc`), their post-processing (`post.tcl`) and the full-chip stimulus script |
+| tcl/ | the shared Tcl library: measurements and number readers (`measure.tcl`) and the command benches' simulator helpers (`command.tcl`) |
 | benches/blocks/ | block benches of the level shifter, mode logic and test switches |
 | rtl/ | the test register in SystemVerilog |
 | verify/ | the register's self-checking testbench, its reset test and the logic bench script |
