@@ -773,39 +773,12 @@ proc compensation::read_ac {path} {
     return $points
 }
 
-# Phase unwrapped from the first point. The crossing is interpolated linearly
-# in log f on log|T| and on the phase.
+# The loop bench's margins, found by the same code as the loop bench's phase-margin row.
 proc compensation::ac_margins {path} {
-    variable pi
-    set points [read_ac $path]
-    set previous ""
-    set crossings {}
-    foreach point $points {
+    measure::margins [lmap point [read_ac $path] {
         lassign $point f re im
-        set magnitude [expr {hypot($re, $im)}]
-        if {$magnitude == 0} {
-            error "$path: |T| is zero at $f Hz"
-        }
-        set angle [expr {atan2($im, $re)}]
-        if {$previous eq ""} {
-            set phase $angle
-        } else {
-            lassign $previous f0 m0 phase0 angle0
-            set phase [expr {$phase0 + [wrap [expr {$angle - $angle0}]]}]
-            if {($m0 - 1.0) * ($magnitude - 1.0) < 0 || ($magnitude == 1.0 && $m0 != 1.0)} {
-                set x [expr {log($m0) / (log($m0) - log($magnitude))}]
-                set fc [expr {exp(log($f0) + $x * (log($f) - log($f0)))}]
-                set phase_c [expr {$phase0 + $x * ($phase - $phase0)}]
-                lappend crossings [list $fc [expr {180.0 + $phase_c * 180.0 / $pi}]]
-            }
-        }
-        set previous [list $f $magnitude $phase $angle]
-    }
-    if {[llength $crossings] == 0} {
-        error "$path: |T| never crosses 1"
-    }
-    return [dict create ugf_hz [lindex $crossings end 0] \
-        pm_deg [lindex [lsort -real -index 1 $crossings] 0 1] crossings $crossings]
+        list $f [list $re $im]
+    }]
 }
 
 proc compensation::compare {params path} {
@@ -815,7 +788,7 @@ proc compensation::compare {params path} {
     }
     set measured [ac_margins $path]
     set pm_script [dict get $model pm_deg]
-    set pm_ac [dict get $measured pm_deg]
+    set pm_ac [dict get $measured phase_margin_deg]
     set ugf_script [dict get $model ugf_hz]
     set ugf_ac [dict get $measured ugf_hz]
     return [dict create \

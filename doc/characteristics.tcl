@@ -2,21 +2,78 @@ set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] design crossings_table.tcl]
 
 namespace eval characteristics {
-    # What each bench simulates in the regulator's configuration
-    variable sources {
-        compensation "core leaves, schematic"
-        model "model, fitted from the extracted core"
+    # Benches whose figure comes from the register alone, whatever analog cells their run holds
+    variable logic_sources {
         logic "RTL"
         flow "routed register"
         register_cosim "RTL in d_cosim"
-        level_shifter "schematic"
-        mode_logic "schematic"
-        test_switches "schematic"
     }
-    variable default_source "extracted core"
 
     # Benches that simulate no corner, whose one run signoff files under tt
     variable once {logic flow}
+}
+
+# WHAT A RUN SIMULATED
+# Each run folder holds the netlist of its cells, cells.spice, in which signoff heads every
+# subcircuit with a comment line naming the cell and, for a drawn cell, its extractor.
+proc characteristics::netlist_cells {path} {
+    set lines [split [measure::read_file $path netlist] \n]
+    set cells [dict create]
+    set header ""
+    foreach line $lines {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
+            if {![regexp {^\* (\S+?)(, extracted by \S+)?$} $header -> named extracted] || $named ne $name} {
+                error "characteristics: $path: subcircuit $name has no line naming its source"
+            }
+            dict set cells $name [expr {$extracted ne ""}]
+        }
+        set header $line
+    }
+    return $cells
+}
+
+# Extracted cells are named, and a run with none is the schematic.
+proc characteristics::describe {cells} {
+    set extracted [lsort [dict keys [dict filter $cells value 1]]]
+    if {[llength $extracted] == 0} {
+        return schematic
+    }
+    if {$extracted eq "kholdo_core"} {
+        return "extracted core"
+    }
+    return "extracted [join $extracted {, }]"
+}
+
+# Every run folder of the bench must hold a netlist, and all of them the same one.
+proc characteristics::simulated {spec bench} {
+    variable logic_sources
+    set runs [lsort [glob -nocomplain -types d -directory [file join $spec $bench] *]]
+    if {[llength $runs] == 0} {
+        error "characteristics: no run folder of bench $bench in $spec"
+    }
+    set sources {}
+    foreach run $runs {
+        set path [file join $run cells.spice]
+        if {![file isfile $path]} {
+            error "characteristics: run folder $run has no netlist"
+        }
+        set cells [netlist_cells $path]
+        if {[dict exists $logic_sources $bench]} {
+            set source [dict get $logic_sources $bench]
+        } elseif {[dict size $cells] == 0} {
+            error "characteristics: the netlist of $run holds no cell"
+        } elseif {$bench eq "model"} {
+            set source "model, fitted from the [describe $cells]"
+        } else {
+            set source [describe $cells]
+        }
+        lappend sources $source
+    }
+    set sources [lsort -unique $sources]
+    if {[llength $sources] > 1} {
+        error "characteristics: the runs of bench $bench simulate different netlists: [join $sources {; }]"
+    }
+    return [lindex $sources 0]
 }
 
 # Figures of the [[spec]] tables: a dict of row name to {BENCH FIGURE}.
@@ -77,12 +134,12 @@ proc characteristics::groups {csv} {
 }
 
 # Typical is the tt corner, the mean of its samples where it has mismatch samples. A row with
-# several conditions (at) gets a line for each.
-proc characteristics::table {csv limits figures} {
-    variable sources
-    variable default_source
+# several conditions (at) gets a line for each. The simulated column is read from the run folders
+# under spec, the folder of the csv.
+proc characteristics::table {csv limits figures spec} {
     variable once
     lassign [groups $csv] groups units
+    set simulated [dict create]
     set out "| row | condition | min | typ | max | limit | unit | simulated | verdict |\n"
     append out "|---|---|---|---|---|---|---|---|---|\n"
     dict for {key corners} $groups {
@@ -101,7 +158,10 @@ proc characteristics::table {csv limits figures} {
         lassign [dict get $limits $row] min max
         set limit [string trim "[expr {$min ne {} ? ">= $min" : ""}] [expr {$max ne {} ? "<= $max" : ""}]"]
         set bench [lindex [dict get $figures $row] 0]
-        set source [expr {[dict exists $sources $bench] ? [dict get $sources $bench] : $default_source}]
+        if {![dict exists $simulated $bench]} {
+            dict set simulated $bench [simulated $spec $bench]
+        }
+        set source [dict get $simulated $bench]
         set where [expr {[dict size $corners] > 1 ? "[dict size $corners] corners" : [lindex [dict keys $corners] 0]}]
         if {$bench in $once} {
             set where "one run"
@@ -143,7 +203,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     lassign $argv datasheet csv
     set configs [lrange $argv 2 end]
     if {[catch {
-        set table [characteristics::table $csv [crossings::limits $configs] [characteristics::figures $configs]]
+        set table [characteristics::table $csv [crossings::limits $configs] [characteristics::figures $configs] [file dirname $csv]]
         set text [characteristics::splice [measure::read_file $datasheet datasheet] $table]
         set channel [open $datasheet w]
         puts -nonewline $channel $text

@@ -4,7 +4,6 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] t
 
 namespace eval plots {
     variable here [file dirname [file normalize [info script]]]
-    variable pi [expr {acos(-1.0)}]
     variable size 640,400
     variable bode_size 640,480
     variable load_step_corners {tt slow_hot}
@@ -47,23 +46,6 @@ proc plots::run {root bench corner iload} {
 # PLOT DATA
 
 # Rows of {frequency gain_db phase_deg}, the phase unwrapped from the first frequency.
-proc plots::bode {gain} {
-    variable pi
-    set rows {}
-    set previous {}
-    foreach point $gain {
-        lassign $point frequency value
-        set phase [measure::carg $value]
-        if {$previous ne {}} {
-            while {$phase - $previous > $pi} { set phase [expr {$phase - 2 * $pi}] }
-            while {$phase - $previous < -$pi} { set phase [expr {$phase + 2 * $pi}] }
-        }
-        set previous $phase
-        lappend rows [list $frequency [expr {20 * log10([measure::cabs $value])}] [expr {$phase * 180 / $pi}]]
-    }
-    return $rows
-}
-
 # Rejection in dB of a {frequency re im} response of vout to 1 V on vin.
 proc plots::rejection {response} {
     lmap row $response {
@@ -129,7 +111,7 @@ proc plots::loop {root} {
         set run [run $root loop tt $load]
         set gain [measure::loop_gain [measure::read_table [file join $run loop_voltage.txt] 3] \
             [measure::read_table [file join $run loop_current.txt] 3]]
-        append script [datablock load$index [bode $gain]]
+        append script [datablock load$index [measure::bode $gain]]
         lappend gains [format {$load%d using 1:2 with lines linewidth 2 title "%s" noenhanced} $index $label]
         lappend phases [format {$load%d using 1:3 with lines linewidth 2 title "%s" noenhanced} $index $label]
     }

@@ -82,37 +82,49 @@ proc measure::loop_gain {voltage_table current_table} {
     return $gain
 }
 
-# Unity-gain frequency and phase margin of a loop gain that is above one and positive at its first
-# frequency and below one at its last. The phase is unwrapped from the first frequency. Every crossing
-# of |T| through one counts, rising or falling: the unity-gain frequency is the last crossing, and
-# the phase margin is the smallest over all of them.
-proc measure::margins {gain} {
+# Gain in dB and phase in degrees of a loop gain, the phase unwrapped from the first frequency: a
+# list of {frequency db degrees}.
+proc measure::bode {gain} {
     set pi [expr {acos(-1.0)}]
-    set first [lindex $gain 0 1]
-    set phase0 [carg $first]
-    if {abs($phase0) > $pi / 2} {
-        error "measure: loop gain is not positive at the first frequency (phase [expr {$phase0 * 180 / $pi}] degrees)"
-    }
-    if {[cabs $first] <= 1.0} {
-        error "measure: loop gain is below one at the first frequency"
-    }
-    set previous_phase $phase0
-    set unwrapped {}
+    set rows {}
+    set previous {}
     foreach point $gain {
         lassign $point frequency value
+        set magnitude [cabs $value]
+        if {$magnitude == 0} {
+            error "measure: loop gain is zero at $frequency Hz"
+        }
         set phase [carg $value]
-        while {$phase - $previous_phase > $pi} { set phase [expr {$phase - 2 * $pi}] }
-        while {$phase - $previous_phase < -$pi} { set phase [expr {$phase + 2 * $pi}] }
-        set previous_phase $phase
-        lappend unwrapped [list $frequency [expr {log10([cabs $value])}] [expr {$phase * 180 / $pi}]]
+        if {$previous ne {}} {
+            while {$phase - $previous > $pi} { set phase [expr {$phase - 2 * $pi}] }
+            while {$phase - $previous < -$pi} { set phase [expr {$phase + 2 * $pi}] }
+        }
+        set previous $phase
+        lappend rows [list $frequency [expr {20 * log10($magnitude)}] [expr {$phase * 180 / $pi}]]
+    }
+    return $rows
+}
+
+# Unity-gain frequency and phase margin of a loop gain that is above one and positive at its first
+# frequency and below one at its last. Every crossing of |T| through one counts, rising or falling:
+# the unity-gain frequency is the last crossing, and the phase margin is the smallest over all of
+# them. A crossing is interpolated linearly in log f on the gain in dB and on the phase.
+proc measure::margins {gain} {
+    set rows [bode $gain]
+    lassign [lindex $rows 0] -> gain0 phase0
+    if {abs($phase0) > 90} {
+        error "measure: loop gain is not positive at the first frequency (phase $phase0 degrees)"
+    }
+    if {$gain0 <= 0.0} {
+        error "measure: loop gain is below one at the first frequency"
     }
 
     set crossings {}
     set previous {}
-    foreach point $unwrapped {
+    foreach row $rows {
         if {$previous ne {}} {
             lassign $previous f0 m0 p0
-            lassign $point f1 m1 p1
+            lassign $row f1 m1 p1
             if {($m0 > 0.0) != ($m1 > 0.0)} {
                 set share [expr {$m0 / ($m0 - $m1)}]
                 set frequency [expr {10 ** (log10($f0) + $share * (log10($f1) - log10($f0)))}]
@@ -120,21 +132,17 @@ proc measure::margins {gain} {
                 lappend crossings [list $frequency [expr {180.0 + $phase}]]
             }
         }
-        set previous $point
+        set previous $row
     }
     if {$crossings eq {}} {
         error "measure: loop gain never falls through one"
     }
-    if {[lindex $unwrapped end 1] > 0.0} {
+    if {[lindex $rows end 1] > 0.0} {
         error "measure: loop gain is still above one at the last frequency"
     }
-
-    set worst {}
-    foreach crossing $crossings {
-        set margin [lindex $crossing 1]
-        if {$worst eq {} || $margin < $worst} { set worst $margin }
-    }
-    dict create ugf_hz [lindex $crossings end 0] phase_margin_deg $worst crossings $crossings
+    dict create ugf_hz [lindex $crossings end 0] \
+        phase_margin_deg [tcl::mathfunc::min {*}[lmap crossing $crossings {lindex $crossing 1}]] \
+        crossings $crossings
 }
 
 # Loop gain in dB at one frequency.

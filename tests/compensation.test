@@ -389,7 +389,7 @@ set known_ugf [expr {[two_pole_ugf $t0 [expr {2 * $pi * $f1}] [expr {2 * $pi * $
 
 test ac-1 {synthetic loop gives the known margin} -body {
     set measured [compensation::ac_margins [write_loop good.ac $t0 $f1 $f2]]
-    list [expr {abs([dict get $measured pm_deg] - $known_pm) < 0.5}] \
+    list [expr {abs([dict get $measured phase_margin_deg] - $known_pm) < 0.5}] \
         [expr {abs([dict get $measured ugf_hz] / $known_ugf - 1.0) < 0.005}]
 } -result {1 1}
 
@@ -433,7 +433,7 @@ test ac-9 {nineteen points fail, twenty pass} -body {
 
 test ac-10 {no crossing fails} -body {
     compensation::ac_margins [write_loop flat.ac 0.5 $f1 $f2]
-} -returnCodes error -match glob -result {*never crosses 1*}
+} -returnCodes error -match glob -result {*below one at the first frequency*}
 
 test ac-11 {frequency that does not increase fails} -body {
     set lines [split [viewFile [write_loop good.ac $t0 $f1 $f2]] \n]

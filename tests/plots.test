@@ -136,7 +136,7 @@ test bode-1 {gain and unwrapped phase of three poles} -body {
         set pole [list 1.0 [expr {$f / 1e3}]]
         lappend gain [list $f [measure::cdiv {100.0 0.0} [measure::cmul $pole [measure::cmul $pole $pole]]]]
     }
-    lassign [plots::bode $gain] low corner - high
+    lassign [measure::bode $gain] low corner - high
     list [near [lindex $corner 1] [expr {40 - 30 * log10(2)}] 1e-9] [near [lindex $corner 2] -135.0 1e-9] \
         [near [lindex $high 2] [expr {-3 * atan(10.0) * 180 / acos(-1)}] 1e-9] [near [lindex $low 1] 39.87 0.01]
 } -result {1 1 1 1}
