@@ -38,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 20n 1.53m 0 200n
+tran 20n 1.63m 0 200n
 let vin_current = -i(vsupply)
 let v1 = v(xdut.v1)
 wrdata vout.txt v(vout)

@@ -10,10 +10,10 @@ set frames {
     80  10110011
     112 10100010
     172 10100000
-    202 10100001
-    282 10100000
-    340 10100011
+    190 10100001
     382 10100000
+    440 10100011
+    482 10100000
 }
 set checks {
     check_low_load 40
@@ -21,20 +21,23 @@ set checks {
     check_bad_key 110
     atest_from 120
     check_atest 170
-    vin_low_from 190
-    check_pass_on 240
-    en_low_current_from 270
-    en_low_current_to 280
-    vin_high_from 295
-    down_from 370
-    down_to 380
-    normal_from 390
-    normal_to 430
-    ramp_fast_from 455
-    ramp_fast_to 490
-    ramp_slow_from 505
-    ramp_slow_to 1530
-    stop 1530
+    check_pass_high_vin 225
+    pass_swing_from 230
+    check_pass_on 280
+    check_pass_stored 330
+    en_low_current_from 370
+    en_low_current_to 380
+    pass_swing_to 395
+    vin_high_from 395
+    down_from 470
+    down_to 480
+    normal_from 490
+    normal_to 530
+    ramp_fast_from 555
+    ramp_fast_to 590
+    ramp_slow_from 605
+    ramp_slow_to 1630
+    stop 1630
 }
 
 proc seconds {microseconds} {
@@ -83,16 +86,16 @@ foreach {name time} $checks {
 }
 puts $out ""
 puts $out "* REGISTER LINES AND EN"
-puts $out "vsclk sclk_source 0 pulse(0 {dvdd} 0.5u 1n 1n 0.499u 1u 430)"
+puts $out "vsclk sclk_source 0 pulse(0 {dvdd} 0.5u 1n 1n 0.499u 1u 500)"
 puts $out [steps vsdi sdi_source $sdi]
 puts $out [steps vsle sle_source $sle]
-puts $out [steps vreset reset_source {0 0 0 3 DVDD 0.001 435 0 0.001}]
-puts $out [steps ven en_source {0 0 0 5 DVDD 0.001 245 0 0.001 310 DVDD 0.001 435 0 0.001}]
+puts $out [steps vreset reset_source {0 0 0 3 DVDD 0.001 535 0 0.001}]
+puts $out [steps ven en_source {0 0 0 5 DVDD 0.001 350 0 0.001 410 DVDD 0.001 535 0 0.001}]
 puts $out ""
 puts $out "* SUPPLIES"
-puts $out [steps vsupply vin_source {0 VDD 0 190 1.3 10 295 VDD 10 440 0 10 460 VDD 1 495 0 10 510 VDD 1000}]
-puts $out [steps vdigital dvdd {0 DVDD 0 436 0 1}]
+puts $out [steps vsupply vin_source {0 VDD 0 180 3.6 5 230 1.3 20 290 3.6 20 335 1.3 10 395 VDD 10 540 0 10 560 VDD 1 595 0 10 610 VDD 1000}]
+puts $out [steps vdigital dvdd {0 DVDD 0 536 0 1}]
 puts $out ""
 puts $out "* EXTRA LOAD CURRENT ON TOP OF THE 12 KOHM LOAD"
-puts $out [steps iextra vout {0 0 0 41 4.9m 1 71 0 1 200 0.9m 1 245 0 1}]
+puts $out [steps iextra vout {0 0 0 41 4.9m 1 71 0 1 255 0.9m 1 290 0 1}]
 close $out

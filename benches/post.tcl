@@ -112,6 +112,13 @@ proc bench_power_up {} {
     settle_figure $vout [expr {[param ramp_start] + [param ramp]}]
 }
 
+# The whole record counts for the peak, and the settling runs from the end of the return edge.
+proc bench_brown_out {} {
+    set vout [waveform vout.txt]
+    figure vout_max_v [measure::maximum $vout 0 [lindex $vout end 0]]
+    settle_figure $vout [expr {[param dip_at] + 2 * [param edge] + [param dip_length]}]
+}
+
 proc regulation_error_pct {vout time} {
     expr {100 * abs([measure::value_at $vout $time] - 1.2) / 1.2}
 }
@@ -134,10 +141,16 @@ proc bench_full_chip {} {
             measure::maximum $vout [param atest_from] [param check_atest]}}
         atest_pin_error_mv {10 {
             expr {1e3 * abs([measure::value_at $atest [param check_atest]] - [measure::value_at $v1 [param check_atest]])}}}
+        pass_high_vin_error_pct {2 {
+            regulation_error_pct $vout [param check_pass_high_vin]}}
         pass_on_error_pct {10 {
             set time [param check_pass_on]
             set supply [measure::value_at $vin $time]
             expr {100 * abs([measure::value_at $vout $time] - $supply) / $supply}}}
+        pass_stored_error_pct {2 {
+            regulation_error_pct $vout [param check_pass_stored]}}
+        pass_swing_vout_max_v {1.5 {
+            measure::maximum $vout [param pass_swing_from] [param pass_swing_to]}}
         en_low_current_ua {1 {
             expr {1e6 * [measure::average $current [param en_low_current_from] [param en_low_current_to]]}}}
         power_down_current_ua {1 {
@@ -153,7 +166,7 @@ proc bench_full_chip {} {
         ramp_slow_vout_v {0.1 {
             measure::maximum $vout [param ramp_slow_from] [param ramp_slow_to]}}
         mode_change_vout_max_v {1.32 {
-            expr {max([measure::maximum $vout 0 [param vin_low_from]], [measure::maximum $vout [param vin_high_from] [param ramp_fast_from]])}}}
+            expr {max([measure::maximum $vout 0 [param pass_swing_from]], [measure::maximum $vout [param vin_high_from] [param ramp_fast_from]])}}}
     }
     set failures 0
     foreach {name rule} $checks {

@@ -42,22 +42,28 @@ proc full_chip_record {dir {changes {}}} {
     set current {}
     set atest {}
     set v1 {}
-    for {set k 0} {$k <= 15300} {incr k} {
+    for {set k 0} {$k <= 16300} {incr k} {
         set t [expr {$k * 1e-7}]
         set us [expr {$k * 0.1}]
-        set supply [expr {$us >= 190 && $us < 295 ? 1.3 : 3.0}]
-        if {$us >= 210 && $us < 295} {
+        if {$us >= 180 && $us < 230 || $us >= 290 && $us < 335} {
+            set supply 3.6
+        } elseif {$us >= 230 && $us < 395} {
+            set supply 1.3
+        } else {
+            set supply 3.0
+        }
+        if {$us >= 250 && $us < 290 || $us >= 345 && $us < 350} {
             set output 1.29
-        } elseif {$us >= 350 && $us < 390} {
+        } elseif {$us >= 290 && $us < 310 || $us >= 350 && $us < 410 || $us >= 450 && $us < 490} {
             set output 0.0
-        } elseif {$us >= 390 && $us < 440} {
-            set output [expr {1.2 * (1 - exp(-($us - 390) / 1.0))}]
-        } elseif {$us >= 440} {
+        } elseif {$us >= 490 && $us < 540} {
+            set output [expr {1.2 * (1 - exp(-($us - 490) / 1.0))}]
+        } elseif {$us >= 540} {
             set output 0.01
         } else {
             set output 1.2
         }
-        set drawn [expr {($us >= 250 && $us < 290) || ($us >= 350 && $us < 390) ? 0.2e-6 : 100e-6}]
+        set drawn [expr {($us >= 360 && $us < 390) || ($us >= 450 && $us < 490) ? 0.2e-6 : 100e-6}]
         foreach {name value} $changes {
             lassign $value from to level
             if {$us >= $from && $us < $to} { set $name $level }
@@ -106,7 +112,7 @@ test full_chip-2 {an output off by 0.2 V at the low-load check is one failure} -
 
 test full_chip-3 {current drawn in power down is caught} -body {
     set dir [file join [temporaryDirectory] down]
-    full_chip_record $dir {drawn {360 390 5e-6}}
+    full_chip_record $dir {drawn {460 490 5e-6}}
     set output [post $dir full_chip]
     list [figure_of $output failures] [format %.2f [figure_of $output power_down_current_ua]]
 } -result {1 5.00}
@@ -121,17 +127,38 @@ test full_chip-4 {a missing waveform stops the bench with no failure count, so i
 
 test full_chip-5 {an overshoot at a mode change is caught} -body {
     set dir [file join [temporaryDirectory] overshoot]
-    full_chip_record $dir {output {391 392 1.4}}
+    full_chip_record $dir {output {491 492 1.4}}
     set output [post $dir full_chip]
     list [figure_of $output failures] [figure_of $output mode_change_vout_max_v]
 } -result {1 1.4}
 
 test full_chip-6 {the pass-on interval, where vout follows vin, is no mode-change overshoot} -body {
     set dir [file join [temporaryDirectory] passon]
-    full_chip_record $dir {output {215 235 1.35}}
+    full_chip_record $dir {output {255 285 1.35}}
     set output [post $dir full_chip]
     list [figure_of $output failures] [figure_of $output mode_change_vout_max_v]
 } -result {0 1.2}
+
+test full_chip-7 {an output over 1.5 V while vin swings with pass on stored is caught} -body {
+    set dir [file join [temporaryDirectory] swing]
+    full_chip_record $dir {output {300 302 1.6}}
+    set output [post $dir full_chip]
+    list [figure_of $output failures] [figure_of $output pass_swing_vout_max_v] [figure_of $output mode_change_vout_max_v]
+} -result {1 1.6 1.2}
+
+test full_chip-8 {pass on that takes vin onto vout at 3.6 V is caught} -body {
+    set dir [file join [temporaryDirectory] passhigh]
+    full_chip_record $dir {output {224 226 1.1}}
+    set output [post $dir full_chip]
+    list [figure_of $output failures] [format %.2f [figure_of $output pass_high_vin_error_pct]]
+} -result {1 8.33}
+
+test full_chip-9 {a regulator left off after vin returns with pass on stored is caught} -body {
+    set dir [file join [temporaryDirectory] passstored]
+    full_chip_record $dir {output {320 340 0.0}}
+    set output [post $dir full_chip]
+    list [figure_of $output failures] [format %.1f [figure_of $output pass_stored_error_pct]]
+} -result {1 100.0}
 
 # RUNS OF THE REGULATOR BENCHES
 # A run folder holds what signoff leaves for the post: the deck that ran, ngspice's log and the tables.
