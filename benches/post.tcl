@@ -112,6 +112,18 @@ proc bench_power_up {} {
     settle_figure $vout [expr {[param ramp_start] + [param ramp]}]
 }
 
+# The limit is the short's mean current over the window that ends as the short opens. The release
+# is judged from the opening to the end of the record.
+proc bench_short_circuit {} {
+    set vout [waveform vout.txt]
+    set current [waveform short_current.txt]
+    set opened [param short_end]
+    figure limit_ma [expr {1e3 * [measure::average $current [expr {$opened - [param limit_window]}] $opened]}]
+    figure release_vout_max_v [measure::maximum $vout $opened [lindex $vout end 0]]
+    set time [measure::settling $vout $opened [param target] 0.02 0.01 [param flat_window]]
+    figure release_settle_us [expr {1e6 * $time}]
+}
+
 proc regulation_error_pct {vout time} {
     expr {100 * abs([measure::value_at $vout $time] - 1.2) / 1.2}
 }

@@ -109,10 +109,12 @@ proc model::core_admittances {dir levels} {
 }
 
 # PASS DEVICE ALONE
+# The sense finger's drain is held at the output's level. Its current goes to the current limit,
+# not to the load, so the fit reads only the output's current.
 
 proc model::pass_sweeps {dir vin vout} {
     set deck [prologue "pass device DC"]
-    append deck "xpass vin v2 vout kholdo_pass\nvsupply vin 0 $vin\nvhold_v2 v2 0 0\nvhold_vout vout 0 $vout\n"
+    append deck "xpass vin v2 vout sense kholdo_pass\nvsupply vin 0 $vin\nvhold_v2 v2 0 0\nvhold_vout vout 0 $vout\nvhold_sense sense 0 $vout\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
     append deck [format "dc vhold_v2 %.6f %.6f 1m\nwrdata pass.txt i(vhold_vout)\n" [expr {max($vin - 2.5, 0.0)}] [expr {$vin - 0.2}]]
     append deck "alter vhold_vout dc=[expr {$vout - 0.1}]\n"
@@ -128,7 +130,7 @@ proc model::pass_capacitances {dir vin v2 vout name} {
     variable ac_command
     variable omega
     set deck [prologue "pass device capacitances, $name"]
-    append deck "xpass vin v2 vout kholdo_pass\nvsupply vin 0 dc $vin ac 0\nvhold_v2 v2 0 dc $v2 ac 1\nvhold_vout vout 0 dc $vout ac 0\n"
+    append deck "xpass vin v2 vout sense kholdo_pass\nvsupply vin 0 dc $vin ac 0\nvhold_v2 v2 0 dc $v2 ac 1\nvhold_vout vout 0 dc $vout ac 0\nvhold_sense sense 0 dc $vout ac 0\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\nop\n"
     append deck "$ac_command\nwrdata pass_gate_$name.txt i(vhold_v2)\n"
     append deck "alter vhold_v2 acmag=0\nalter vhold_vout acmag=1\n"

@@ -15,7 +15,8 @@ xswitches v1 v2 vin vss atest v1_low pass off_b tsel tsel_b kholdo_test_switches
 * REGULATOR
 xbias vin vss off off_b pbias nbias kholdo_bias
 xcore vin vss pbias nbias vref fb v1 v2 vout kholdo_core
-xpass vin v2 vout kholdo_pass
+xpass vin v2 vout sense kholdo_pass
+xlimit vin vss pbias nbias sense v2 kholdo_current_limit
 xdivider vout tap vss kholdo_divider
 xsoft_start vin vss off off_b tap vout kholdo_soft_start
 
@@ -26,4 +27,5 @@ cwire_nbias nbias vss 20f
 cwire_v2 v2 vss 40f
 cwire_vout vout vss 100f
 cwire_tap tap vss 10f
+cwire_sense sense vss 20f
 .ends

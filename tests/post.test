@@ -261,6 +261,81 @@ test loop-1 {the loop bench names the gain at its first frequency for what it is
         [figure_of $output unity_crossings] [format %.2f [figure_of $output loop_gain_10hz_db]] [figure_of $output dc_gain_db]
 } -result {1.000 51.9 1 60.00 {no dc_gain_db}}
 
+# A short from 20 to 120 us that draws a level of current, an output of the current times 1 ohm
+# while shorted, and after the opening an exponential of 1 us from 0.02 V up to 1.2 V, which
+# comes within 1% after 1 us times ln(1.18 / 0.012), or 4.59 us. A change sets a waveform to a
+# level between two times in us.
+proc short_run {name {changes {}}} {
+    set current "time i(vshort_meter)\n"
+    set output "time v(vout)\n"
+    for {set k 0} {$k <= 3200} {incr k} {
+        set us [expr {$k * 0.05}]
+        set drawn [expr {$us >= 20 && $us < 120 ? 20e-3 : 0.0}]
+        foreach {wave value} $changes {
+            lassign $value from to level
+            if {$wave eq "current" && $us >= $from && $us < $to} { set drawn $level }
+        }
+        if {$us < 20} {
+            set vout 1.2
+        } elseif {$us < 120} {
+            set vout $drawn
+        } else {
+            set vout [expr {1.2 - 1.18 * exp(-($us - 120))}]
+        }
+        foreach {wave value} $changes {
+            lassign $value from to level
+            if {$wave eq "vout" && $us >= $from && $us < $to} { set vout $level }
+        }
+        append current [format "%.10e %.10e\n" [expr {$us * 1e-6}] $drawn]
+        append output [format "%.10e %.10e\n" [expr {$us * 1e-6}] $vout]
+    }
+    run_folder $name [dict create run.sp "* short\n.param target=1.2 iload=0 short_start=20u short_end=120u limit_window=30u flat_window=10u\n" \
+        run.log $::normal_log short_current.txt $current vout.txt $output]
+}
+
+test short_circuit-1 {a short of 20 mA reads 20 mA, and the release its peak and settling} -body {
+    set output [post [short_run short_good] short_circuit]
+    list [format %.2f [figure_of $output limit_ma]] [figure_of $output release_vout_max_v] \
+        [expr {abs([figure_of $output release_settle_us] - log(1.18 / 0.012)) < 0.06}]
+} -result {20.00 1.2 1}
+
+test short_circuit-2 {a short of 40 mA reads twice as much} -body {
+    format %.2f [figure_of [post [short_run short_double {current {20 120 40e-3}}] short_circuit] limit_ma]
+} -result 40.00
+
+test short_circuit-3 {only the end of the short counts, after the limit has settled} -body {
+    format %.2f [figure_of [post [short_run short_settling {current {20 90 40e-3}}] short_circuit] limit_ma]
+} -result 20.00
+
+test short_circuit-4 {an overshoot after the opening is found} -body {
+    set output [post [short_run short_overshoot {vout {121 121.5 1.35}}] short_circuit]
+    list [figure_of $output release_vout_max_v] [expr {[figure_of $output release_settle_us] > 1.4}]
+} -result {1.35 1}
+
+test short_circuit-5 {a peak before the opening is no release overshoot} -body {
+    figure_of [post [short_run short_early {vout {10 11 1.5}}] short_circuit] release_vout_max_v
+} -result 1.2
+
+test short_circuit-6 {a missing current table gives no figure} -body {
+    set dir [short_run short_missing]
+    file delete [file join $dir short_current.txt]
+    set output [post $dir short_circuit]
+    list [figure_of $output limit_ma] [figure_of $output release_vout_max_v] [regexp {no table .*short_current.txt} $output]
+} -result {{no limit_ma} {no release_vout_max_v} 1}
+
+test short_circuit-7 {a garbled current table gives no figure} -body {
+    set dir [short_run short_garbled]
+    set channel [open [file join $dir short_current.txt] a]
+    puts $channel "1.6e-4 nan"
+    close $channel
+    figure_of [post $dir short_circuit] limit_ma
+} -result {no limit_ma}
+
+test short_circuit-8 {an output that never comes back gives no settling} -body {
+    set output [post [short_run short_stuck {vout {120 160.1 0.02}}] short_circuit]
+    list [figure_of $output release_settle_us] [string match "*rests at 0.0*, not within 2.0% of 1.2*" $output]
+} -result {{no release_settle_us} 1}
+
 # TRANSIENT FALLBACK
 # Every bench of the configuration with a deck runs post.tcl under its own name, and its post
 # refuses a run whose log shows the fallback. The compensation bench checks its own runs.
