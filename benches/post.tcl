@@ -97,9 +97,9 @@ proc bench_accuracy {} {
 }
 
 # Settling within 1% of the final value, from en rising or from the end of the input ramp.
-proc settle_figure {vout start} {
+proc settle_figure {vout start {name settle_us}} {
     set time [measure::settling $vout $start [param target] 0.02 0.01 [param flat_window]]
-    figure settle_us [expr {1e6 * $time}]
+    figure $name [expr {1e6 * $time}]
 }
 
 proc bench_enable {} {
@@ -117,6 +117,17 @@ proc bench_brown_out {} {
     set vout [waveform vout.txt]
     figure vout_max_v [measure::maximum $vout 0 [lindex $vout end 0]]
     settle_figure $vout [expr {[param dip_at] + 2 * [param edge] + [param dip_length]}]
+}
+
+# The limit is the short's mean current over the window that ends as the short opens. The release
+# is judged from the opening to the end of the record.
+proc bench_short_circuit {} {
+    set vout [waveform vout.txt]
+    set current [waveform short_current.txt]
+    set opened [param short_end]
+    figure limit_ma [expr {1e3 * [measure::average $current [expr {$opened - [param limit_window]}] $opened]}]
+    figure release_vout_max_v [measure::maximum $vout $opened [lindex $vout end 0]]
+    settle_figure $vout $opened release_settle_us
 }
 
 proc regulation_error_pct {vout time} {
