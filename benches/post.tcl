@@ -172,7 +172,7 @@ proc bench_full_chip {} {
 }
 
 # These decks measure and print their own figures, so only their log is checked here.
-foreach name {register_cosim level_shifter mode_logic test_switches} {
+foreach name {register_cosim level_shifter mode_logic test_switches lockout} {
     proc bench_$name {} {}
 }
 
