@@ -82,19 +82,48 @@ test level_shifter-3 {an output stuck low fails the high level} -body {
     list [dict get $f failures] [near [dict get $f out_high_v] 0 0.01]
 } -result {4 1}
 
-test mode_logic-1 {the stand-in's 150 nA from vin fails each of the 16 codes and nothing else} -body {
-    dict get [block_bench mode_logic] failures
-} -result 16
+test mode_logic-1 {the stand-in's 150 nA from vin fails each of the 64 codes and nothing else} -body {
+    set f [block_bench mode_logic]
+    list [dict get $f failures] [near [dict get $f code_45_ivin_na] 150 1] [near [dict get $f v2_both_on_v] 0 0.01] \
+        [near [dict get $f ramp_locked_fast_resolve_vin_v] 0 0.01]
+} -result {64 1 1 1}
 
 test mode_logic-2 {pass on that power down does not override is caught} -body {
     dict get [block_bench mode_logic [list kholdo_mode_logic \
-        {Bpass pass vss v = v(vin,vss)*v(e)*(1-v(d))*v(p)} {Bpass pass vss v = v(vin,vss)*v(e)*v(p)}]] failures
-} -result 18
+        {Badmit s vss v = v(r)*v(p)*v(u)} {Badmit s vss v = v(e)*v(p)*v(u)}]] failures
+} -result 68
 
 test mode_logic-3 {off that never rises is caught in the codes and the vin ramps} -body {
     dict get [block_bench mode_logic [list kholdo_mode_logic \
-        {Boff off vss v = v(vin,vss)*(1 - v(e)*(1-v(d)))} {Boff off vss v = 0}]] failures
-} -result 30
+        {Boff off vss v = v(vin,vss)*(1 - v(r))} {Boff off vss v = 0}]] failures
+} -result 114
+
+test mode_logic-4 {pass on admitted above the pass level is caught} -body {
+    dict get [block_bench mode_logic [list kholdo_mode_logic \
+        {Badmit s vss v = v(r)*v(p)*v(u)} {Badmit s vss v = v(r)*v(p)}]] failures
+} -result 68
+
+test mode_logic-5 {hold that ignores low_vin is caught in the codes and the ramps with en high} -body {
+    set f [block_bench mode_logic [list kholdo_mode_logic \
+        {Bhold h vss v = 1 - v(r)*(1 - v(l)*(1-v(s)))} {Bhold h vss v = 1 - v(r)}]]
+    list [dict get $f failures] [expr {[dict get $f ramp_locked_fast_resolve_vin_v] > 1}] \
+        [near [dict get $f ramp_fast_resolve_vin_v] 0 0.01]
+} -result {72 1 1}
+
+test mode_logic-6 {pass that opens 10 ns after hold closes is caught on the input edges} -body {
+    set f [block_bench mode_logic [list kholdo_mode_logic \
+        {Bpass pass vss v = v(vin,vss)*0.5*(1+tanh((v(s)-2*v(h)-0.5)*100))} \
+        "Bpass pass_early vss v = v(vin,vss)*v(s)\nRpass pass_early pass 10k\nCpass pass vss 1p" \
+        {Bholdo hold vss v = v(vin,vss)*0.5*(1+tanh((v(h)-2*v(s)-0.5)*100))} {Bholdo hold vss v = v(vin,vss)*v(h)}]]
+    list [dict get $f failures] [near [dict get $f v2_both_on_v] 3.0 0.1]
+} -result {65 1}
+
+test mode_logic-7 {a cell with the old twelve ports gives no figure} -body {
+    block_bench mode_logic [list kholdo_mode_logic \
+        {low_vin under_pass vin vss off off_b hold hold_b pass} {vin vss off off_b pass}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] mode_logic]
+} -returnCodes error -match glob -result {*child process exited abnormally}
 
 test test_switches-1 {the stand-in's 1 kohm, 10 kohm gate, 210 kohm path and 10 fF are read} -body {
     set f [block_bench test_switches]
