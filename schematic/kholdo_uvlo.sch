@@ -18,33 +18,33 @@ C {sg13g2_pr/rhigh.sym} 0 -400 0 0 {name=RPASSHYS w=0.5e-6 l=13.87e-6 model=rhig
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=ph}
 T {about 41 kohm, 20 mV of pass-level hysteresis} 0 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=80.71e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l3 lab=ph}
 C {lab_pin.sym} 100 -370 0 0 {name=l4 lab=t1}
 T {upper leg, 7 units of about 0.24 Mohm} 100 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=80.71e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l5 lab=t1}
 C {lab_pin.sym} 200 -370 0 0 {name=l6 lab=t2}
-C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=80.71e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -430 0 0 {name=l7 lab=t2}
 C {lab_pin.sym} 300 -370 0 0 {name=l8 lab=t3}
-C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=80.71e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l9 lab=t3}
 C {lab_pin.sym} 400 -370 0 0 {name=l10 lab=t4}
-C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=80.71e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -430 0 0 {name=l11 lab=t4}
 C {lab_pin.sym} 500 -370 0 0 {name=l12 lab=t5}
-C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=80.71e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -430 0 0 {name=l13 lab=t5}
 C {lab_pin.sym} 600 -370 0 0 {name=l14 lab=t6}
-C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=80.71e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -430 0 0 {name=l15 lab=t6}
 C {lab_pin.sym} 700 -370 0 0 {name=l16 lab=tap2}
-C {sg13g2_pr/rhigh.sym} 800 -400 0 0 {name=RMID1 w=0.5e-6 l=51.45e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 -400 0 0 {name=RMID1 w=0.5e-6 l=53.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -430 0 0 {name=l17 lab=tap2}
 C {lab_pin.sym} 800 -370 0 0 {name=l18 lab=m1}
 T {tap2 to tap1 sets the pass level} 800 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RMID2 w=0.5e-6 l=51.45e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RMID2 w=0.5e-6 l=53.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -430 0 0 {name=l19 lab=m1}
 C {lab_pin.sym} 900 -370 0 0 {name=l20 lab=tap1}
 C {sg13g2_pr/rhigh.sym} 1000 -400 0 0 {name=RBOT1 w=0.5e-6 l=78.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 1200 -370 0 0 {name=l26 lab=b3}
 C {sg13g2_pr/rhigh.sym} 1300 -400 0 0 {name=RBOT4 w=0.5e-6 l=78.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -430 0 0 {name=l27 lab=b3}
 C {lab_pin.sym} 1300 -370 0 0 {name=l28 lab=hys}
-C {sg13g2_pr/rhigh.sym} 1400 -400 0 0 {name=RHYS w=0.5e-6 l=23.68e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1400 -400 0 0 {name=RHYS w=0.5e-6 l=15.02e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -430 0 0 {name=l29 lab=hys}
 C {lab_pin.sym} 1400 -370 0 0 {name=l30 lab=vss}
 T {about 70 kohm, 90 mV of lockout hysteresis} 1400 -470 0 0 0.2 0.2 {}
