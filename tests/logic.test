@@ -186,4 +186,26 @@ test logic-4.3 {the flipped key bit fails the self-checking bench} -setup {
     file delete -force $dir
 } -match regexp -output "^failures = \[1-9\]\[0-9\]*\nunknown_outputs = 0\n\$"
 
+test logic-4.4 {the unreset mode code fails the reset test once sle loads a cleared frame} -setup {
+    set dir [file join [temporaryDirectory] logic_fault_run]
+    file delete -force $dir
+    file mkdir [file join $dir rtl]
+    file copy [file join $root rtl kholdo_test_register.sv] [file join $dir rtl]
+    exec patch -s -d $dir -p1 -i [file join $root tests faults mode_code_not_reset.patch]
+    set saved_register $logic_bench::register
+    set logic_bench::register [file join $dir rtl kholdo_test_register.sv]
+    set saved_dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
+    set env(SIGNOFF_DIR) $dir
+} -body {
+    logic_bench::main
+} -cleanup {
+    set logic_bench::register $saved_register
+    if {$saved_dir eq ""} {
+        unset -nocomplain env(SIGNOFF_DIR)
+    } else {
+        set env(SIGNOFF_DIR) $saved_dir
+    }
+    file delete -force $dir
+} -match regexp -output "^failures = \[1-9\]\[0-9\]*\nunknown_outputs = \[1-9\]\[0-9\]*\n\$"
+
 cleanupTests

@@ -123,6 +123,13 @@ module kholdo_test_register_reset_tb;
         for (int step = 0; step < 10; step++)
             #3 check_known("after release");
 
+        // CLEARED FRAME LOADED
+        // The frame holds no valid key after reset, so sle keeps the code
+        // that reset gave, and an unreset code reaches the outputs here.
+        pulse_sle();
+        for (int step = 0; step < 5; step++)
+            #3 check_known("after sle with a cleared frame");
+
         // RESET IN A FRAME
         // atest is set, then reset comes after half of the next frame has
         // shifted with sdi unknown.
