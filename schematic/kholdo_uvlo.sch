@@ -18,33 +18,33 @@ C {sg13g2_pr/rhigh.sym} 0 -400 0 0 {name=RPASSHYS w=0.5e-6 l=13.87e-6 model=rhig
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=ph}
 T {about 41 kohm, 20 mV of pass-level hysteresis} 0 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l3 lab=ph}
 C {lab_pin.sym} 100 -370 0 0 {name=l4 lab=t1}
 T {upper leg, 7 units of about 0.24 Mohm} 100 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l5 lab=t1}
 C {lab_pin.sym} 200 -370 0 0 {name=l6 lab=t2}
-C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -430 0 0 {name=l7 lab=t2}
 C {lab_pin.sym} 300 -370 0 0 {name=l8 lab=t3}
-C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l9 lab=t3}
 C {lab_pin.sym} 400 -370 0 0 {name=l10 lab=t4}
-C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -430 0 0 {name=l11 lab=t4}
 C {lab_pin.sym} 500 -370 0 0 {name=l12 lab=t5}
-C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -430 0 0 {name=l13 lab=t5}
 C {lab_pin.sym} 600 -370 0 0 {name=l14 lab=t6}
-C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=82.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -430 0 0 {name=l15 lab=t6}
 C {lab_pin.sym} 700 -370 0 0 {name=l16 lab=tap2}
-C {sg13g2_pr/rhigh.sym} 800 -400 0 0 {name=RMID1 w=0.5e-6 l=53.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 -400 0 0 {name=RMID1 w=0.5e-6 l=56.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -430 0 0 {name=l17 lab=tap2}
 C {lab_pin.sym} 800 -370 0 0 {name=l18 lab=m1}
 T {tap2 to tap1 sets the pass level} 800 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RMID2 w=0.5e-6 l=53.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RMID2 w=0.5e-6 l=56.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -430 0 0 {name=l19 lab=m1}
 C {lab_pin.sym} 900 -370 0 0 {name=l20 lab=tap1}
 C {sg13g2_pr/rhigh.sym} 1000 -400 0 0 {name=RBOT1 w=0.5e-6 l=78.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -60,10 +60,10 @@ C {lab_pin.sym} 1200 -370 0 0 {name=l26 lab=b3}
 C {sg13g2_pr/rhigh.sym} 1300 -400 0 0 {name=RBOT4 w=0.5e-6 l=78.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -430 0 0 {name=l27 lab=b3}
 C {lab_pin.sym} 1300 -370 0 0 {name=l28 lab=hys}
-C {sg13g2_pr/rhigh.sym} 1400 -400 0 0 {name=RHYS w=0.5e-6 l=15.02e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1400 -400 0 0 {name=RHYS w=0.5e-6 l=16.15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -430 0 0 {name=l29 lab=hys}
 C {lab_pin.sym} 1400 -370 0 0 {name=l30 lab=vss}
-T {about 70 kohm, 90 mV of lockout hysteresis} 1400 -470 0 0 0.2 0.2 {}
+T {about 48 kohm, 65 mV of lockout hysteresis, so a dip to 1.8 V locks out at every corner} 1400 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -400 0 0 {name=MHYS l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 0 {name=l133 lab=hys}
 C {lab_pin.sym} 1780 -400 0 0 {name=l134 lab=low_vin}
@@ -77,12 +77,12 @@ C {lab_pin.sym} 2120 -370 0 0 {name=l139 lab=ph}
 C {lab_pin.sym} 2120 -400 0 0 {name=l140 lab=vin}
 T {shorts RPASSHYS above the pass level} 2140 -450 0 0 0.2 0.2 {}
 T {LOCKOUT COMPARATOR} 0 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MLOCKTAIL l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MLOCKTAIL l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l33 lab=lock_common}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=nbias}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
-T {1/10 of the 4u/4u unit, about 0.2 uA, so the output moves within a few us on a slow ramp} 40 150 0 0 0.2 0.2 {}
+T {1/5 of the 4u/4u nbias unit, about 0.3 uA, so low_vin follows a 2 us fall within 0.2 us} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MLOCKIN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l37 lab=lock_up}
 C {lab_pin.sym} -20 0 0 0 {name=l38 lab=tap1}
@@ -128,13 +128,17 @@ C {sg13g2_pr/cap_cmim.sym} 1800 -180 0 0 {name=CLOWVIN model=cap_cmim w=7e-6 l=7
 C {lab_pin.sym} 1800 -210 0 0 {name=l141 lab=vin}
 C {lab_pin.sym} 1800 -150 0 0 {name=l142 lab=low_vin}
 T {75 fF to vin: low_vin follows a ramp from 0 V while the inverter is still too weak (below 0.8 V at ss, -20 C)} 1820 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -180 0 0 {name=CSPEED model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -210 0 0 {name=l143 lab=vin}
+C {lab_pin.sym} 2100 -150 0 0 {name=l144 lab=tap1}
+T {124 fF across the upper legs against the leakers' and the pair's gates on tap1. Without it tap1 lags a 2 us fall by 50 mV and a dip to 1.8 V locks out only after the wound-up loop has overshot} 2120 -190 0 0 0.2 0.2 {}
 T {PASS-LEVEL COMPARATOR} 0 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MPASSTAIL l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l83 lab=pass_common}
 C {lab_pin.sym} -20 800 0 0 {name=l84 lab=nbias}
 C {lab_pin.sym} 20 830 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l86 lab=vss}
-T {as MLOCKTAIL} 40 750 0 0 0.2 0.2 {}
+T {1/10 of the nbias unit, about 0.16 uA: the pass level is only read on slow ramps} 40 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MPASSIN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l87 lab=pass_up}
 C {lab_pin.sym} -20 600 0 0 {name=l88 lab=tap2}
