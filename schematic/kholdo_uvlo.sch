@@ -6,7 +6,7 @@ S {}
 E {}
 T {kholdo_uvlo: under-voltage lockout, an rhigh divider of vin with two taps, each into an NMOS-input comparator against vref with a current-mirror output} -200 -760 0 0 0.3 0.3 {}
 T {tap1 sets the lockout (low_vin) and tap2 the pass level (under_pass). low_vin shorts RHYS while it is high and under_pass opens RPASSHYS while it is high, so each rising threshold lies above its falling one.} -200 -720 0 0 0.25 0.25 {}
-T {Only the tap side current, mirrored, pulls an ok node up, against the vref side device and a leaker. Without tail current both outputs read vin low.} -200 -690 0 0 0.25 0.25 {}
+T {Only the tap side current, mirrored, pulls an ok node up, against the vref side device and a leaker. Without tail current both outputs read vin low. Every current comes from nbias, which power down holds at vss, so pbias is not used.} -200 -690 0 0 0.25 0.25 {}
 C {iopin.sym} -160 -640 0 0 {name=p1 lab=vin}
 C {iopin.sym} -160 -610 0 0 {name=p2 lab=vss}
 C {ipin.sym} -160 -580 0 0 {name=p3 lab=vref}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 900 -370 0 0 {name=l20 lab=tap1}
 C {sg13g2_pr/rhigh.sym} 1000 -400 0 0 {name=RBOT1 w=0.5e-6 l=78.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -430 0 0 {name=l21 lab=tap1}
 C {lab_pin.sym} 1000 -370 0 0 {name=l22 lab=b1}
-T {lower leg, 4 units} 1000 -470 0 0 0.2 0.2 {}
+T {lower leg, 4 units; with the upper legs it sets the rising lockout threshold} 1000 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1100 -400 0 0 {name=RBOT2 w=0.5e-6 l=78.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -430 0 0 {name=l23 lab=b1}
 C {lab_pin.sym} 1100 -370 0 0 {name=l24 lab=b2}
@@ -82,13 +82,13 @@ C {lab_pin.sym} 20 170 0 0 {name=l33 lab=lock_common}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=nbias}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
-T {1/10 of the 4u/4u unit, about 0.2 uA, so the output moves within a few us on a slow ramp} 40 150 0 0 0.2 0.2 {}
+T {1/10 of the 4u/4u nbias unit, about 0.16 uA at tt, so the output moves within a few us on a slow ramp} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MLOCKIN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l37 lab=lock_up}
 C {lab_pin.sym} -20 0 0 0 {name=l38 lab=tap1}
 C {lab_pin.sym} 20 30 0 0 {name=l39 lab=lock_common}
 C {lab_pin.sym} 20 0 0 0 {name=l40 lab=vss}
-T {wide, weak inversion: the hv NMOS needs 0.6 V at 0.1 uA for W/L 1/4 at ss, -20 C} 40 -50 0 0 0.2 0.2 {}
+T {wide, weak inversion: at W/L 1/4 the hv NMOS needs 0.73 V for 0.1 uA at ss, -20 C, above vref} 40 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MLOCKREF l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l41 lab=lock_ok}
 C {lab_pin.sym} 280 0 0 0 {name=l42 lab=vref}
@@ -124,6 +124,7 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l79 lab=low_vin}
 C {lab_pin.sym} 1480 0 0 0 {name=l80 lab=lock_ok}
 C {lab_pin.sym} 1520 30 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1520 0 0 0 {name=l82 lab=vss}
+T {minimum hv NMOS; the inverter drives one gate of the mode logic and MHYS} 1540 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -180 0 0 {name=CLOWVIN model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -210 0 0 {name=l141 lab=vin}
 C {lab_pin.sym} 1800 -150 0 0 {name=l142 lab=low_vin}

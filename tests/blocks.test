@@ -108,4 +108,49 @@ test test_switches-2 {swapped v2 switches are caught} -body {
         "Bc2 c2 vss v = 0.5*v(vin,vss) - v(off_b,vss)\nBc3 c3 vss v = v(pass,vss) - 0.5*v(vin,vss)"]] failures
 } -result 4
 
+set lockout_low {Blow low_vin vss v = v(vin,vss)*0.5*(1-tanh((v(vin,vss)-1.72-0.08*v(lock_delayed,vss))*5000))}
+set lockout_under {Bunder under_pass vss v = v(vin,vss)*0.5*(1-tanh((v(vin,vss)-1.42-0.02*v(pass_delayed,vss))*5000))}
+
+test lockout-1 {the stand-in's thresholds, pass levels and 1.5 uA are read} -body {
+    set f [block_bench lockout]
+    list [dict get $f failures] [near [dict get $f rising_v] 1.80 0.003] [near [dict get $f falling_v] 1.72 0.003] \
+        [near [dict get $f hysteresis_v] 0.08 0.003] [near [dict get $f pass_rising_v] 1.44 0.003] \
+        [near [dict get $f pass_falling_v] 1.42 0.003] [near [dict get $f pass_level_low_v] 1.42 0.003] \
+        [near [dict get $f pass_level_high_v] 1.44 0.003] [near [dict get $f iq_ua] 1.5 0.01]
+} -result {0 1 1 1 1 1 1 1 1}
+
+# The sweep turns from rising to falling at 630 us.
+test lockout-2 {pass levels in the other order give the same low and high} -body {
+    set f [block_bench lockout [list kholdo_uvlo {-1.42-0.02*v(pass_delayed,vss)} {-1.42-0.02*u(time-630e-6)}]]
+    list [dict get $f failures] [near [dict get $f pass_rising_v] 1.42 0.003] [near [dict get $f pass_falling_v] 1.44 0.003] \
+        [near [dict get $f pass_level_low_v] 1.42 0.003] [near [dict get $f pass_level_high_v] 1.44 0.003]
+} -result {0 1 1 1 1}
+
+test lockout-3 {swapped outputs read a lockout without hysteresis and a pass level of 1.8 V} -body {
+    set f [block_bench lockout [list \
+        kholdo_uvlo {Blow low_vin vss} {Blow under_pass vss} \
+        kholdo_uvlo {Bunder under_pass vss} {Bunder low_vin vss} \
+        kholdo_uvlo {lock_state vss v = v(low_vin,vss)} {lock_state vss v = v(under_pass,vss)} \
+        kholdo_uvlo {pass_state vss v = v(under_pass,vss)} {pass_state vss v = v(low_vin,vss)}]]
+    list [expr {[dict get $f hysteresis_v] < 0.05}] [expr {[dict get $f pass_level_high_v] > 1.5}]
+} -result {1 1}
+
+test lockout-4 {a hysteresis 50 mV too small is read as 30 mV} -body {
+    set f [block_bench lockout [list kholdo_uvlo {-1.72-0.08*v(lock_delayed,vss)} {-1.77-0.03*v(lock_delayed,vss)}]]
+    near [dict get $f hysteresis_v] 0.03 0.003
+} -result 1
+
+test lockout-5 {low_vin stuck high fails both thresholds and both levels above them} -body {
+    dict get [block_bench lockout [list kholdo_uvlo $lockout_low {Blow low_vin vss v = v(vin,vss)}]] failures
+} -result 4
+
+test lockout-6 {under_pass stuck low fails every level below the pass level and both pass measures} -body {
+    dict get [block_bench lockout [list kholdo_uvlo $lockout_under {Bunder under_pass vss v = 0}]] failures
+} -result 17
+
+test lockout-7 {a lockout that chatters around its threshold is counted} -body {
+    set f [block_bench lockout [list kholdo_uvlo {-1.72-0.08*v(lock_delayed,vss)} {-1.76-0.01*sin(2*3.14159*100e3*time)}]]
+    list [expr {[dict get $f extra_edges] > 0}] [expr {[dict get $f failures] > 0}]
+} -result {1 1}
+
 cleanupTests
