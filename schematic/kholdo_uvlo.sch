@@ -6,11 +6,11 @@ S {}
 E {}
 T {kholdo_uvlo: under-voltage lockout, an rhigh divider of vin with two taps, each into an NMOS-input comparator against vref with a current-mirror output} -200 -760 0 0 0.3 0.3 {}
 T {tap1 sets the lockout (low_vin) and tap2 the pass level (under_pass). low_vin shorts RHYS while it is high and under_pass opens RPASSHYS while it is high, so each rising threshold lies above its falling one.} -200 -720 0 0 0.25 0.25 {}
-T {Only the tap side current, mirrored, pulls an ok node up, against the vref side device and a leaker. Without tail current both outputs read vin low. Every current comes from nbias, which power down holds at vss, so pbias is not used.} -200 -690 0 0 0.25 0.25 {}
+T {Only the tap side current, mirrored, pulls an ok node up, against the vref side device and a leaker. Without tail current both outputs read vin low. Every current comes from nbias, which power down holds at vss, and off_b opens the divider at its foot then, so the cell draws nothing in power down and both taps sit at vin, where the leakers hold both outputs high.} -200 -690 0 0 0.25 0.25 {}
 C {iopin.sym} -160 -640 0 0 {name=p1 lab=vin}
 C {iopin.sym} -160 -610 0 0 {name=p2 lab=vss}
 C {ipin.sym} -160 -580 0 0 {name=p3 lab=vref}
-C {ipin.sym} -160 -550 0 0 {name=p4 lab=pbias}
+C {ipin.sym} -160 -550 0 0 {name=p4 lab=off_b}
 C {ipin.sym} -160 -520 0 0 {name=p5 lab=nbias}
 C {opin.sym} -80 -640 0 0 {name=p6 lab=low_vin}
 C {opin.sym} -80 -610 0 0 {name=p7 lab=under_pass}
@@ -18,26 +18,26 @@ C {sg13g2_pr/rhigh.sym} 0 -400 0 0 {name=RPASSHYS w=0.5e-6 l=13.87e-6 model=rhig
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=ph}
 T {about 41 kohm, 20 mV of pass-level hysteresis} 0 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l3 lab=ph}
 C {lab_pin.sym} 100 -370 0 0 {name=l4 lab=t1}
 T {upper leg, 7 units of about 0.24 Mohm} 100 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l5 lab=t1}
 C {lab_pin.sym} 200 -370 0 0 {name=l6 lab=t2}
-C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -430 0 0 {name=l7 lab=t2}
 C {lab_pin.sym} 300 -370 0 0 {name=l8 lab=t3}
-C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l9 lab=t3}
 C {lab_pin.sym} 400 -370 0 0 {name=l10 lab=t4}
-C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -430 0 0 {name=l11 lab=t4}
 C {lab_pin.sym} 500 -370 0 0 {name=l12 lab=t5}
-C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -430 0 0 {name=l13 lab=t5}
 C {lab_pin.sym} 600 -370 0 0 {name=l14 lab=t6}
-C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=82.74e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -430 0 0 {name=l15 lab=t6}
 C {lab_pin.sym} 700 -370 0 0 {name=l16 lab=tap2}
 C {sg13g2_pr/rhigh.sym} 800 -400 0 0 {name=RMID1 w=0.5e-6 l=56.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -60,16 +60,22 @@ C {lab_pin.sym} 1200 -370 0 0 {name=l26 lab=b3}
 C {sg13g2_pr/rhigh.sym} 1300 -400 0 0 {name=RBOT4 w=0.5e-6 l=78.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -430 0 0 {name=l27 lab=b3}
 C {lab_pin.sym} 1300 -370 0 0 {name=l28 lab=hys}
-C {sg13g2_pr/rhigh.sym} 1400 -400 0 0 {name=RHYS w=0.5e-6 l=16.15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1400 -400 0 0 {name=RHYS w=0.5e-6 l=15.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -430 0 0 {name=l29 lab=hys}
-C {lab_pin.sym} 1400 -370 0 0 {name=l30 lab=vss}
-T {about 48 kohm, 65 mV of lockout hysteresis, so a dip to 1.8 V locks out at every corner} 1400 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -370 0 0 {name=l30 lab=foot}
+T {about 45 kohm, 60 mV of lockout hysteresis, so a dip to 1.8 V locks out at every corner} 1400 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -400 0 0 {name=MHYS l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 0 {name=l133 lab=hys}
 C {lab_pin.sym} 1780 -400 0 0 {name=l134 lab=low_vin}
-C {lab_pin.sym} 1820 -370 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 1820 -370 0 0 {name=l135 lab=foot}
 C {lab_pin.sym} 1820 -400 0 0 {name=l136 lab=vss}
-T {shorts RHYS while locked out; a few kohm against 70 kohm} 1840 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -400 0 0 {name=MFOOT l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -430 0 0 {name=l145 lab=foot}
+C {lab_pin.sym} 1580 -400 0 0 {name=l146 lab=off_b}
+C {lab_pin.sym} 1620 -370 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 1620 -400 0 0 {name=l148 lab=vss}
+T {opens the divider in power down; a few kohm on at 1.4 V of gate, a few mV of threshold} 1600 -500 0 0 0.2 0.2 {}
+T {shorts RHYS while locked out; a few kohm against 45 kohm} 1840 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -400 0 0 {name=MPASSHYS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -430 0 0 {name=l137 lab=vin}
 C {lab_pin.sym} 2080 -400 0 0 {name=l138 lab=under_pass}

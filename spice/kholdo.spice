@@ -11,7 +11,7 @@ xshift_down power_down dvdd vin vss power_down_h power_down_hb kholdo_level_shif
 * LOCKOUT, MODE LOGIC AND SWITCHES
 * off takes only the bias down. hold also follows the lockout, and puts the switches and the soft
 * start in their power-down state with the bias left on.
-xuvlo vin vss vref pbias nbias low_vin under_pass kholdo_uvlo
+xuvlo vin vss vref off_b nbias low_vin under_pass kholdo_uvlo
 xmode en_h pass_on_h atest_on_h power_down_h low_vin under_pass vin vss off off_b hold hold_b pass v1_low tsel tsel_b kholdo_mode_logic
 xswitches v1 v2 vin vss atest v1_low pass hold_b tsel tsel_b kholdo_test_switches
 

@@ -74,7 +74,7 @@ xiq vin_iq uvlo_vin_iq low_vin_iq under_pass_iq lockout_stage
 vref vref_src 0 dc 0.6
 rref vref_src vref 1k noisy=0
 xbias vin 0 0 vin pbias nbias kholdo_bias
-xuvlo uvlo_vin 0 vref pbias nbias low_vin under_pass kholdo_uvlo
+xuvlo uvlo_vin 0 vref vin nbias low_vin under_pass kholdo_uvlo
 xload_low_vin low_vin_b low_vin vin 0 mode_logic_gate
 xload_under_pass under_pass_b under_pass vin 0 mode_logic_gate
 .ends lockout_stage

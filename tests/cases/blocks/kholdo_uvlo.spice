@@ -1,5 +1,5 @@
 * Known-answer stand-in for the block bench tests: lockout at 1.80 V rising and 1.72 V falling, pass level 1.44 V rising and 1.42 V falling, 1.5 uA at 3.0 V
-.subckt kholdo_uvlo vin vss vref pbias nbias low_vin under_pass
+.subckt kholdo_uvlo vin vss vref off_b nbias low_vin under_pass
 Block_state lock_state vss v = v(low_vin,vss)/max(v(vin,vss),0.1)
 Rlock_state lock_state lock_delayed 1k
 Clock_state lock_delayed vss 1p
