@@ -18,33 +18,33 @@ C {sg13g2_pr/rhigh.sym} 0 -400 0 0 {name=RPASSHYS w=0.5e-6 l=13.87e-6 model=rhig
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=ph}
 T {about 41 kohm, 20 mV of pass-level hysteresis} 0 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l3 lab=ph}
 C {lab_pin.sym} 100 -370 0 0 {name=l4 lab=t1}
 T {upper leg, 7 units of about 0.24 Mohm} 100 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l5 lab=t1}
 C {lab_pin.sym} 200 -370 0 0 {name=l6 lab=t2}
-C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -430 0 0 {name=l7 lab=t2}
 C {lab_pin.sym} 300 -370 0 0 {name=l8 lab=t3}
-C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l9 lab=t3}
 C {lab_pin.sym} 400 -370 0 0 {name=l10 lab=t4}
-C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -430 0 0 {name=l11 lab=t4}
 C {lab_pin.sym} 500 -370 0 0 {name=l12 lab=t5}
-C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -430 0 0 {name=l13 lab=t5}
 C {lab_pin.sym} 600 -370 0 0 {name=l14 lab=t6}
-C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=82.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -430 0 0 {name=l15 lab=t6}
 C {lab_pin.sym} 700 -370 0 0 {name=l16 lab=tap2}
-C {sg13g2_pr/rhigh.sym} 800 -400 0 0 {name=RMID1 w=0.5e-6 l=56.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 -400 0 0 {name=RMID1 w=0.5e-6 l=58.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -430 0 0 {name=l17 lab=tap2}
 C {lab_pin.sym} 800 -370 0 0 {name=l18 lab=m1}
 T {tap2 to tap1 sets the pass level} 800 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RMID2 w=0.5e-6 l=56.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RMID2 w=0.5e-6 l=58.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -430 0 0 {name=l19 lab=m1}
 C {lab_pin.sym} 900 -370 0 0 {name=l20 lab=tap1}
 C {sg13g2_pr/rhigh.sym} 1000 -400 0 0 {name=RBOT1 w=0.5e-6 l=78.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -139,13 +139,17 @@ C {sg13g2_pr/cap_cmim.sym} 2100 -180 0 0 {name=CSPEED model=cap_cmim w=9e-6 l=9e
 C {lab_pin.sym} 2100 -210 0 0 {name=l143 lab=vin}
 C {lab_pin.sym} 2100 -150 0 0 {name=l144 lab=tap1}
 T {124 fF across the upper legs against the leakers' and the pair's gates on tap1. Without it tap1 lags a 2 us fall by 50 mV and a dip to 1.8 V locks out only after the wound-up loop has overshot} 2120 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 420 0 0 {name=CSPEED2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 390 0 0 {name=l149 lab=vin}
+C {lab_pin.sym} 2100 450 0 0 {name=l150 lab=tap2}
+T {38 fF across the upper legs against the pair's gate on tap2, so tap2 follows a vin ramp} 2120 410 0 0 0.2 0.2 {}
 T {PASS-LEVEL COMPARATOR} 0 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MPASSTAIL l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MPASSTAIL l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l83 lab=pass_common}
 C {lab_pin.sym} -20 800 0 0 {name=l84 lab=nbias}
 C {lab_pin.sym} 20 830 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l86 lab=vss}
-T {1/10 of the nbias unit, about 0.16 uA: the pass level is only read on slow ramps} 40 750 0 0 0.2 0.2 {}
+T {as MLOCKTAIL: under_pass must follow a vin that rises out of pass on within 0.3 us} 40 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MPASSIN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l87 lab=pass_up}
 C {lab_pin.sym} -20 600 0 0 {name=l88 lab=tap2}
