@@ -78,10 +78,10 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Cause: the kit's TopMetal1 plate ends 0.2 um inside the MIM, and only a 1.64 um strip of each column reaches 0.9 um past it.
 - Fix: the straps join those strips.
 
-## Output above 1.32 V on a 100 us input ramp (recorded, not fixed)
+## Output above 1.32 V on a 100 us input ramp
 - Failed: the crossings run found vout at 1.3209 V at tt on a 100 us vin ramp with en high, 0.9 mV over the 1.32 V that a mode change may reach. Ramps of 1 us and 1 ms stay under 1.27 V.
 - Cause: below about 1.45 V of vin the input stage's tail has no headroom, so the loop idles, the gain stage's load pulls v2 low and vout follows vin about 0.11 V below it. On a 100 us ramp the loop takes over late, and vout peaks at 1.3209 V when vin is at 1.43 V (probe run of the power_up deck at tt, ramp 100 us). A 1 us ramp fires the soft start, and a 1 ms ramp is slow enough for the loop.
-- Fix: none yet. An under-voltage lockout that holds the regulator in power down below about 1.6 V would let the soft start start it. The case stays in `signoff/pending`.
+- Fix: the under-voltage lockout. Below its threshold (1.91 V rising) the switches hold v1 at vss and v2 at vin with the bias on, and the soft start is re-armed, so every ramp ends with the enable start. The 100 us ramp is now a condition of `power_up_overshoot`, and gives 1.203 V at tt (`signoff sim signoff/kholdo.toml power_up --corner tt`, schematic leaves with the extracted core).
 
 ## Pass device capacitances read from the wrong terminal
 - Failed: the model's first fit gave the pass device a negative drain capacitance (-0.14 pF at tt, model bench run by hand on the extracted core's netlist), and the model's operating point stopped on the out-of-bounds parameter.
@@ -104,3 +104,80 @@ Each entry is a failure met while the first circuit was built, with its cause an
 ## A pass device of 20 fingers caught by no row
 - Tried as the circuit fault that must move the model: the pass device drawn with 20 fingers instead of 40, in a copy of the netlist run through the model bench by hand at tt and fast_cold (extracted core). The model follows it (pass gm at 5 mA from 21.3 to 15.4 mS at tt, and the model's undershoot from 95.7 to 124.5 mV against 103.7 to 134.7 mV on the transistors), but every row still holds. A pass device ten times larger lowers the undershoot, and one ten times smaller goes into dropout at 2.0 V, where the regulator's levels cannot be held and the model bench fails rather than catching it.
 - So the planted fault is the beta multiplier's resistor drawn twice as long (`bias_resistor_doubled`). Every fitted bias current falls to about a third (the gain stage's load from 8.6 to 3.1 uA at tt), and the model's undershoot reaches 254 mV at slow_cold and 285 mV at slow_hot, so `model_undershoot` catches it. The transistors give 263 and 298 mV there (model bench on a copy of the netlist, extracted core). The fault check of `signoff run signoff/kholdo.toml` gives the same 285 mV.
+
+## No current limit
+- Failed: with vout shorted to vss through 1 ohm at vin 3.6 V, the pass device carried 154.6 mA, and when the short opened vout reached 3.16 V (short_circuit bench at tt without a limit, schematic leaves with the extracted core).
+- Cause: nothing bounds the pass device's current, and the wound-up loop holds v2 at 0 V.
+- Fix: kholdo_current_limit with a 1:80 sense finger in kholdo_pass. The short then carries 13.2 to 22.3 mA over the corners and vout peaks at 1.2025 V after the opening.
+
+## Current limit close to its floor at slow_cold
+- Failed: the first cut, with a 1:64 sense mirror (MSENSE_DIODE of 64 fingers), limited at 10.56 mA at slow_cold against the 10 mA row, and at 13.4 mA at tt and 17.85 mA at fast_hot (short_circuit bench at the five corners).
+- Cause: the limit follows the bias current, which is lowest at slow_cold, and the first ratio put tt at the low end of the 10 to 30 mA window.
+- Fix: MSENSE_DIODE of 80 fingers (1:80), which centres the limit in the window: 13.17 mA at slow_cold, 16.70 at tt, 22.28 at fast_hot.
+
+## Frame parameter in an unused branch
+- Failed: the first short-circuit deck stopped in ngspice with "Undefined parameter [iload]".
+- Cause: the bench frame's load lines name iload, and ngspice evaluates them even with steady_load cleared.
+- Fix: the deck sets iload=0, as the quiescent deck does.
+
+## Lockout output held by a floating node after vin falls
+- Failed: with the first lockout (a 5-transistor comparator driving a PMOS switch in series with a pbias-fed PMOS into the ok node, a leaker gated near 0.18 vin and a keeper gated by low_vin), low_vin stayed low at vin 1.0 to 1.6 V after a fall from 2.2 V, and was already low at vin 1.0 V on the ramp from 0 V (a development deck of the lockout alone at tt).
+- Cause: below about 1.0 V of vin the bias start-up pulls pbias low, so the series feed device conducts, while the comparator output that gates the switch floats low without tail current. Once the ok node was high, the keeper (gated by low_vin) was off and the leaker, gated at 0.3 V, could not discharge it.
+- Fix: the ok node is the vref-side drain of the pair and its only pull-up is the tap-side current through a 1:1 PMOS mirror, so no current means no pull-up. The leaker is gated by tap1 and the keeper is gone.
+
+## Ok node pulled up at low vin by a folded pull-down
+- Failed: with the vref-side current folded through a PMOS and an NMOS mirror to pull the ok node down, both outputs dipped to 0.25 to 0.5 V below 0.9 vin on ramps from 0 V to 0.6, 1.0 and 1.3 V (lockout bench at tt, second version of the cell).
+- Cause: the folded pull-down needs a PMOS and an NMOS gate drop in series and the tap-side pull-up only one, so at 0.6 to 0.9 V of vin the pull-up worked and the pull-down did not.
+- Fix: the pair's vref-side drain pulls the ok node down directly, which needs less headroom than the pull-up.
+
+## Lockout threshold read late on the sweep
+- Failed: a 55 fF capacitor on each ok node made the thresholds depend on the ramp rate: 1.924 V rising and 1.761 V falling, 163 mV of hysteresis against 90 mV designed (lockout bench at tt, 0.5 V per 100 us).
+- Cause: with about 0.1 uA of tail current the comparator's output current near the threshold is only gm times the overdrive, so a large output capacitance needs several microseconds of overdrive to switch.
+- Fix: no capacitor on the ok nodes, and a bench sweep of 0.2 V per 100 us. Halving the rate moved a threshold by 3.9 mV at most.
+
+## Lockout outputs slow to rise at ss, -20 C below 0.6 V of vin
+- Failed: on ramps from 0 V, low_vin lagged vin by up to 0.36 V at vin 0.5 to 0.6 V, under 0.9 vin (lockout bench at slow_cold, 12 failures). The held values were right.
+- Cause: the output inverter's hv PMOS has about 0.5 V of gate drive there, a few pA at ss, -20 C, and cannot charge the output as fast as vin rises. A stronger inverter helped little.
+- Fix: 75 fF of cap_cmim from vin to each output, as the level shifters have, so an output follows a ramp until its inverter takes over.
+
+## Brown-out to 1.8 V not locked out
+- Failed: with the lockout's first thresholds (1.88 V rising, 1.79 V falling), a 2 us dip from 3.6 to 1.8 V never locked out, and the wound-up loop took vout to 1.56 V at tt on the return (brown_out bench at tt, dip 1.8 V, no load).
+- Cause: the dip stays above the falling threshold. A 2 us fall from 3.6 V pulls vout to about 1.07 V, since the gain stage's 8 uA sink has no margin left beyond following vin with v2, so v1 runs to its rail, and the regulator overshoots when vin stops falling.
+- Fix: the falling threshold moved to 1.85 V (1.91 V rising, 60 mV of hysteresis), so every dip to 1.8 V locks out.
+
+## Lockout too late on a 2 us fall
+- Failed: with the falling threshold at 1.85 V, a 2 us dip to 1.8 V still reached 1.53 V at fast_cold and 1.32 V at fast_hot before low_vin rose, about 0.6 us after vin crossed the threshold (brown_out bench at the five corners, dip 1.8 V).
+- Cause: tap1 lagged the fall by about 50 mV behind the divider's 3 Mohm and the gates on tap1, and with 0.16 uA of tail and 15 mV of overdrive at the tap the comparator took another 0.3 us.
+- Tried: a floor on v1 (an NMOS follower from vin with its gate at 0.9 to 1.3 V, in a scratch copy of the bench) brought fast_cold only to 1.41 V, and 5 or 10 pF from vin to v2 to 1.45 V, since both leave the loop wound up until the lockout acts.
+- Fix: 124 fF of cap_cmim across the divider's upper legs, so tap1 follows the fall, and a lockout tail of 0.3 uA. low_vin now rises 0.3 us after the crossing, and the dip peaks at 1.27 V (fast_hot, 240 ohm) or stays at 1.20 V elsewhere.
+
+## Lockout divider drawing current in power down
+- Failed: the full-chip check of the power-down current read 1.14 uA at tt with vin 3.6 V, against 1 uA (full_chip bench at tt, vdd 3.6).
+- Cause: the lockout's 2.9 Mohm divider stayed across vin.
+- Tried: a PMOS in series at the divider's top, gated by off, gave 2.53 uA decaying over 40 us, because the taps fell to 0 V, the leakers gated by tap1 turned off, and the ok nodes floated into the output inverters' mid-range.
+- Fix: an NMOS at the divider's foot gated by off_b. In power down the taps then sit at vin, the leakers hold both outputs high, and the full-chip check reads 0.05 to 0.30 uA over the corners.
+
+## Pass on held past the pass level while vin rises
+- Failed: with pass on stored and vin rising from 1.3 to 3.6 V in 20 us, vout followed vin up to 1.497 V at slow_cold before the pass level released it, 3 mV under the 1.5 V check (full_chip bench at the five corners).
+- Cause: the pass-level comparator ran on 0.16 uA of tail, and tap2 lagged vin behind the divider, so under_pass fell about 0.5 us late.
+- Fix: 38 fF across the upper legs to tap2, a pass-level tail of 0.3 uA, and the pass level 20 mV lower (1.39 to 1.42 V). The peak is now 1.460 V at slow_cold and 1.436 V at tt.
+
+## Mode logic: both v2 switches closed on an input edge
+- Failed: the first version of the mode logic with low_vin and under_pass (hold = nand(off_b, locked_b), pass = not nand3(off_b, pass_on, under_pass)) closed v2 to vin and v2 to vss together for up to 1.75 ns on input edges, with both gate drives near 3 V (mode_logic truth table at tt, codes 44 to 47 and 60 to 63, read on every time step in a scratch copy of the bench).
+- Cause: hold_b and pass were decoded in parallel from the same inputs, so on entering pass on from a held state pass rose two gate delays before hold_b did, and on leaving it hold_b fell before pass. The static truth table cannot see this.
+- Fix: pass = nor(admit_b, hold) and hold_b = nand(hold_request, pass_b), so that each switch waits for the other to open. The bench reads the shared gate drive on every time step of the truth-table run (v2_both_on_v, 0.3 V at most).
+
+## Mode logic: shared v2 gate drive over 0.3 V at the fast corners
+- Failed: with the break-before-make pair and minimum-size pull-downs, v2_both_on_v was 0.46 V at fast_cold and 0.49 V at fast_hot (0.28 V at tt), so the bench failed at both fast corners (mode_logic bench at the four outer corners).
+- Cause: the nor's 0.3u pull-downs emptied the pass switch gate slowly and let the edge of hold couple 0.3 V onto pass, and the mid-rail pass_b inverter released hold_b while pass was still at 0.5 V.
+- Fix: 1u pull-downs in the nor and a 2u pull-down in the pass_b inverter, which gives it a low threshold. v2_both_on_v is now 0.07 to 0.17 V over the five corners.
+
+## Mode logic bench: aborted slow ramp counted as a pass
+- Failed: at fast_cold the 1.1 ms ramp run stopped at 47 us with "Timestep too small", and the deck still printed its ramp figures from the partial run and failures = 0 (mode_logic bench at fast_cold; signoff reported the row as not measured from the log).
+- Cause: the truth table's pulse trains still switched during the ramp runs, with 1 us steps, and the deck did not check that a run reached its end.
+- Fix: the truth-table inputs are set flat with alter before the ramp runs, and each run counts a failure unless its last time point reaches the stop time.
+
+## Reset test: unreset mode code not seen
+- Failed: with the code left out of the register's reset branch the reset test gave 0 unknown outputs.
+- Cause: the test never pulsed sle after reset without loading a valid frame first, so the unknown code never reached an output.
+- Fix: the test pulses sle once after reset with the frame still cleared and checks every output. With the fault mode_code_not_reset it gives 120 unknown outputs, and the main testbench 5606 failures (logic bench on a patched copy).
