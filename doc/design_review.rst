@@ -9,7 +9,10 @@ S2, and the first transistor circuit added cases C1 to C5, which changed the
 plan in the same way. The first circuit was then reviewed by reading its
 netlists and by runs outside the corners (F1 to M3), and the plan for the
 drawn core and the model was reviewed before the layout (L1 to L4), and
-the model's planted fault added case L5.
+the model's planted fault added case L5. The signed-off regulator was then
+driven through supply edges, mode changes and faults (P1 to P11), and the
+plan's new parts were read once more (Q1 to Q5). A row whose repair comes
+with later work names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,25 +160,30 @@ the model's planted fault added case L5.
        every corner); fault ``soft_start_cap_to_vin``; ``power_up`` and
        ``power_up_overshoot`` still met
    * - F2
-     - Regulating at 5 mA, vin falls 3.6 to 2.0 V in 1 us. v2 follows vin
-       through the pass gate, Cm2 draws about 15 mA from vout, and vout dips
-       to 0.36 V at tt and 0.15 V at slow_cold, then overshoots to 1.44 V.
+     - Regulating at 5 mA, vin falls 3.6 to 2.0 V in 1 us. vout dips to
+       0.36 V at tt and 0.15 V at slow_cold, then overshoots to 1.44 V.
      - moderate
-     - No fix. The specification sets no line-transient edge, and with 5 us
-       edges the output holds the line-step rows. A faster v2 driver would
-       cost quiescent current that the 4 uA margin does not have. The 1 us
-       figures go into the datasheet's line-transient entry.
-     - one recorded run at tt and slow_cold (``doc/failures.md``, line step
-       with 1 us edges)
+     - The cause first given here (15 mA through Cm2) was wrong by a factor
+       of 1000: 9.6 pF at 1.6 V/us is 15 uA. v2 cannot follow a falling vin,
+       because the gain stage sinks about 8 uA into about 15 pF on v2, so the
+       pass device turns off and the feed-forward, divider and load
+       discharge the 100 pF. The wound-up loop then overshoots. The repair,
+       v2 tracking vin for 2 us edges, is P2 and comes with the loop's
+       rework.
+     - pending entry ``line_edges_2us`` (see P2); line-step rows with 5 us
+       edges (``line_step_low``, ``line_step_high``)
    * - F3
      - At 5 mA, vin held at 1.3 V and raised to 3.6 V in 10 us: the wound-up
        loop lets vout reach 1.54 V at tt and 1.63 V at slow_cold.
      - moderate
-     - No fix. vin under 2.0 V is outside the specification, and production
-       test raises vin from 1.3 V with en low, as the full-chip sequence
-       does. The datasheet states the sequence.
-     - one recorded run at tt and slow_cold (``doc/failures.md``, dropout
-       recovery)
+     - The earlier reason (vin under 2.0 V is outside the specification)
+       does not hold, since every power-up passes through that range. Below
+       about 1.45 V the input stage has no headroom and the loop winds up.
+       The under-voltage lockout (P1) now holds v1 at vss and v2 at vin with
+       the bias on below 1.91 V, and re-arms the soft start, so every return
+       of vin is the enable start.
+     - ``brown_out_overshoot`` and ``brown_out_settling`` (dips to 1.8, 1.5
+       and 1.0 V, every corner); ``power_up_overshoot`` at a 100 us ramp
    * - M1
      - With en held low the quiescent bench printed 0.0007 uA, and a dead
        regulator would equally pass the noise and supply-rejection rows.
@@ -239,13 +247,132 @@ the model's planted fault added case L5.
      - ``model_agreement`` (7.2% at tt); tests/model.test (gm at 0.15, 1 and
        5 mA)
    * - L5
-     - The example of a model-moving circuit fault, the pass device drawn
-       with 20 fingers instead of 40, moves the model (gm at 5 mA from 21.3
-       to 15.4 mS) but no row, so a fault check could not catch it.
-     - moderate
-     - The planted fault is the bias resistor drawn twice as long. The model
-       bench prints its own undershoot and phase margin, held to the
-       specification's limits as project rows at every corner, since records
-       too long for CI use the model. The model's undershoot then reaches
-       285 mV at slow_hot.
+     - A pass device drawn with 20 fingers instead of 40 moves the model (gm
+       at 5 mA from 21.3 to 15.4 mS) but no row.
+     - minor
+     - It is no failure. The transistors meet every row with it (134.7 mV of
+       undershoot at slow_hot), so no check should catch it, and it is not a
+       planted fault. The model-moving circuit fault is the bias resistor
+       drawn twice as long, which the model follows to 285 mV at slow_hot.
      - fault ``bias_resistor_doubled`` (``model_undershoot``)
+   * - P1
+     - en high, vin dipping to 1.2 V for 20 us with 1 us edges brings vout
+       back up to 1.91 V at tt and 1.77 V at slow_cold. The soft start is
+       re-armed only by power down, and the loop winds up in dropout.
+     - serious
+     - Under-voltage lockout ``kholdo_uvlo``: an rhigh divider into an
+       NMOS-input comparator against vref, rising at 1.91 to 1.92 V with
+       56 to 69 mV of hysteresis. Below it the switches take their
+       power-down state with the bias on and the soft start is re-armed. A
+       capacitor across the divider's upper legs lets it act within 0.3 us
+       of a 2 us fall, before the wound-up loop overshoots.
+     - ``brown_out_overshoot``, ``brown_out_settling``; ``lockout_rising``,
+       ``lockout_hysteresis``; ``power_up_overshoot`` at 100 us
+   * - P2
+     - Regulating, vin 3.6 to 2.0 V and back with 2 us edges swings vout from
+       0.65 to 1.56 V at slow_cold.
+     - serious
+     - Open. v2 cannot follow a falling vin (see F2). The repair changes the
+       loop and comes with the 90 uA current target.
+     - pending entry ``line_edges_2us``
+   * - P3
+     - Pass on written at vin 3.6 V puts 3.60 V on vout within 50 ns.
+     - serious
+     - The mode logic admits pass on only while the lockout's second
+       detector reads vin under the pass level (1.39 to 1.42 V). Above it a
+       stored pass on leaves the regulator locked out or regulating.
+     - full-chip checks ``pass_high_vin_error_pct``,
+       ``pass_on_error_pct``, ``pass_swing_vout_max_v``; ``lockout_pass_level_low``,
+       ``lockout_pass_level_high``
+   * - P4
+     - A 1 ohm short draws 150 mA (0.52 W in the pass device), and vout
+       jumps to 3.02 V when it opens.
+     - moderate
+     - Current limit ``kholdo_current_limit``: a 1:80 sense finger in the
+       pass device, its current against a pbias copy, the excess lifting v2.
+       It limits at 13.2 to 22.3 mA. On release Cm1 and Cm2 carry vout's
+       jump onto v1 and v2, and vout peaks at 1.2025 V.
+     - ``short_circuit_limit_low``, ``short_circuit_limit_high``,
+       ``short_circuit_release_overshoot``,
+       ``short_circuit_release_settling``
+   * - P5
+     - The quiescent current is 96.0 uA at tt against 100 uA, with the
+       lockout and the current limit still to come.
+     - moderate
+     - The lockout draws 1.8 uA and the current limit's sense finger 0.7 uA
+       at tt, and ``quiescent_current`` stays under 100 uA. The 90 uA target
+       comes with the loop's rework.
+     - ``quiescent_current``; pending entry ``quiescent_90ua``
+   * - P6
+     - The datasheet's simulated column was a constant, so it would say
+       extracted even if extraction dropped out.
+     - serious
+     - ``doc/characteristics.tcl`` reads each run folder's netlist and names
+       the extracted cells. A run folder without a netlist, or runs of one
+       bench that disagree, fail the table.
+     - tests/characteristics.test (characteristics-4.1 to 4.10)
+   * - P7
+     - A register with the mode code left out of reset gives 0 unknown
+       outputs in the reset test.
+     - moderate
+     - The reset test pulses sle once after reset with the frame cleared,
+       then checks every output.
+     - fault ``mode_code_not_reset`` (``logic_reset``)
+   * - P8
+     - The model has no noise, and its 1 kHz supply rejection is 3.9 dB off.
+     - moderate
+     - Open. The model's noise and supply views come with the macro.
+     - pending entry ``model_views``
+   * - P9
+     - The v2 wire from Rm2 runs across the input pair in the drawn core.
+     - moderate
+     - Open. The core is redrawn with the loop's rework.
+     - pending entry ``core_v2_route``
+   * - P10
+     - The datasheet lacks absolute maximum ratings, dropout, line and load
+       regulation and what else a user looks up first.
+     - moderate
+     - Open. The datasheet for the integrator comes with the macro.
+     - pending entry ``datasheet_for_users``
+   * - P11
+     - Three rows of this table gave wrong or weak reasons (F2, F3, L5).
+     - moderate
+     - Rewritten above with their causes and covering rows.
+     - this table
+   * - Q1
+     - Holding the soft start cannot hold vout low where the lockout acts,
+       since the input stage has no headroom below about 1.45 V.
+     - serious
+     - The lockout puts v1 to vss and v2 to vin, not only the soft start.
+     - ``brown_out_overshoot`` at the 1.0 V dip; ``power_up_overshoot`` at
+       100 us
+   * - Q2
+     - A comparator against vref has no headroom at the vin levels where it
+       must read low.
+     - serious
+     - Each detector's output node is pulled up only by its own tap-side
+       current through a mirror, and a leaker and the vref-side device hold
+       it low otherwise, so with no current both outputs read vin low. The
+       divider opens at its foot in power down, where the taps then sit at
+       vin.
+     - ``lockout_held_levels`` (0.6, 1.0 and 1.3 V from ramps and falls,
+       every corner)
+   * - Q3
+     - Admitting pass on at the lockout threshold would put up to 1.9 V on
+       the load.
+     - serious
+     - Pass on is admitted only under the pass level, and between the pass
+       level and the lockout threshold the regulator stays locked out.
+     - full-chip check ``pass_swing_vout_max_v`` (under 1.5 V while vin
+       falls to 1.3 V and rises back with pass on stored)
+   * - Q4
+     - The 90 uA target does not close with the cuts named.
+     - serious
+     - Open. Comes with the loop's rework (the divider at 2 x 36 kohm).
+     - pending entry ``quiescent_90ua``
+   * - Q5
+     - A 15% row on the model's rejection in dB passes the 3.9 dB defect.
+     - moderate
+     - Open. The rejection rows compare ripple amplitude and come with the
+       model's views.
+     - pending entry ``model_views``

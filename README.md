@@ -52,9 +52,9 @@ KHOLDO is a 1.2 V capless low-noise LDO on IHP SG13G2. Its datasheet is [doc/dat
 | model_phase_margin | 5 corners | 72.1 | 72.85 | 73.18 | >= 50 | deg | model, fitted from the extracted core | met |
 <!-- end of characteristics -->
 
-The table comes from `signoff run signoff/kholdo.toml` on this revision, which ends with SIGNOFF PASS, and is written into this file and the datasheet by `make datasheet`. Minimum and maximum are over the corners that each row runs at, and typical is tt. In the regulator's rows kholdo_core is its extracted layout (capacitance only) and every other block is its leaf schematic with the kit's junction areas and estimated wire loads. Signoff's own table marks those rows "met on the schematic" because the other blocks are schematic; the extracted core in them was read in the run folders' netlists. The compensation bench simulates the core's leaves alone, so its rows are the schematic's. The model rows compare the Verilog-A model, fitted from the extracted core with its ports held, with the transistors.
+The table comes from `signoff run signoff/kholdo.toml` on this revision, which ends with SIGNOFF PASS, and is written into this file and the datasheet by `make datasheet`. Minimum and maximum are over the corners that each row runs at, and typical is tt. The simulated column is read from each run folder's netlist: "extracted core" means that kholdo_core was its extracted layout (capacitance only) and every other block its leaf schematic with the kit's junction areas and estimated wire loads, and "schematic" that no block was extracted. Signoff's own table marks the regulator's rows "met on the schematic" because the other blocks are schematic. The model rows compare the Verilog-A model, fitted from the extracted core with its ports held, with the transistors.
 
-The drawn core's own configuration, `signoff run signoff/kholdo_core.toml`, also ends with SIGNOFF PASS: DRC, LVS, extraction and its load step (79.2 to 138.1 mV, limit 250 mV). The four planted faults are caught: the soft start's timing capacitor tied straight to vin fails `line_step_low`, the bias resistor drawn twice as long fails `model_undershoot` through the model's fitted bias currents, Cm2 wired to v1 in the layout script fails LVS, and a key bit flipped in the register fails `logic_bench`. What is not met yet is listed in `signoff/pending`, which CI prints: a 100 us input ramp with en high that takes vout 0.9 mV over 1.32 V at tt.
+The drawn core's own configuration, `signoff run signoff/kholdo_core.toml`, also ends with SIGNOFF PASS: DRC, LVS, extraction and its load step (79.2 to 138.1 mV, limit 250 mV). The five planted faults are caught: the soft start's timing capacitor tied straight to vin fails `line_step_low`, the bias resistor drawn twice as long fails `model_undershoot` through the model's fitted bias currents, Cm2 wired to v1 in the layout script fails LVS, a key bit flipped in the register fails `logic_bench`, and the register's mode code left out of reset fails `logic_reset`. What is not built yet is listed in `signoff/pending`, which CI prints: the drawn blocks other than the core and their configuration, the macro, the repair of 2 us line edges, the 90 uA current target, the core's v2 route, the model's noise and supply views and the datasheet's user parameters.
 
 ## Design
 
@@ -74,7 +74,8 @@ KHOLDO is a capless low-noise LDO on IHP SG13G2 for the biopotential front end o
   │                                                    │
  tap ◄─────────── divider (rppd, gain 2) ◄─────────────┤
   ▲                                                    │
-  └── soft start (at enable and on fast vin ramps)     └── discharge (power down)
+  └── soft start ◄── under-voltage lockout (vin)      ├── discharge (power down, lockout)
+                                                       └── current limit (sense finger beside the pass device) ──► v2
 
  bias (beta multiplier, start-up, power down) ──► every stage
  en, pass_on, atest_on, power_down ──► level shifters ──► mode logic ──► test switches
@@ -115,20 +116,23 @@ make layout-plot   # the layout picture in doc/
 | en | input, dvdd | 0 or dvdd | regulator on when high |
 | pass_on, atest_on, power_down | inputs, dvdd | 0 or dvdd | one-hot test modes from the register |
 
-Pass on puts vin on vout, so it is entered only with vin lowered to 1.3 V in production test.
+Pass on puts vin on vout, so the mode logic admits it only while vin is under the pass level of about 1.4 V, and production test lowers vin to 1.3 V to enter it.
 
 ## Design notes
 
 - The leaf cells are xschem schematics in `schematic/`. The level shifter, mode logic and test switches are typed out by the scripts in `schematic/generate/`, and the others are edited as schematics. `spice/kholdo_core.spice` (error amplifier and compensation) and `spice/kholdo.spice` (the whole analog part) are hand-written SPICE above them.
 - The compensation network was found by a sweep of the loop bench, since the no-load placement of the pole-zero script asks for a Cm2 that breaks the undershoot row. The script checks the chosen network at every corner (see `doc/compensation.md`).
 - A soft start, added after the first circuit overshot at enable, injects a decaying current into tap at enable and on a fast vin ramp. An arming latch lets the vin ramp start it only until regulation is first reached after power-up or power down, so a vin step while regulating leaves it alone. An output discharge switch holds vout low in power down.
+- The under-voltage lockout (`kholdo_uvlo`) compares an rhigh divider of vin with vref in two NMOS-input comparators. Below about 1.91 V rising and 1.85 V falling it puts the switches and the soft start in their power-down state with the bias left on, so every return of vin is the enable start. Its second detector admits pass on only under about 1.4 V. Each output reads vin low whenever its comparator has no current, which is the case below about 1 V and in power down.
+- The current limit (`kholdo_current_limit`) mirrors a sense finger of the pass device (1:80) against a bias copy and lifts v2 with the excess, at 13 to 22 mA. When a short opens, Cm1 and Cm2 carry the output's jump onto v1 and v2, so the output returns to 1.2 V without overshoot.
+- The mode logic drives two signals: off takes the bias down (en low or power down), and hold, which also follows the lockout, drives the switches' v2-to-vin device, v1 to vss and the soft start.
 - kholdo_core is drawn by `layout/kholdo_core.tcl` in Magic with the kit's device procedures and explicit wires (196 um by 277.5 um, 92 devices with dummies), and every row of `signoff/kholdo.toml` simulates its extracted netlist. The input pair is a crossed common centroid in its own well, the load mirror is interdigitated, and Cm1 and Cm2 are 25 and 7 MIM units of 30 um with the bottom plate on vout. `signoff/kholdo_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the undershoot row). Our own script in `rules/` measures LU.b and the wide-metal spacing rules on the GDS.
 
 ![kholdo_core layout](doc/kholdo_core_layout.png)
 - The Verilog-A model in `model/` is fitted at each corner by the model bench from runs of the blocks alone: the input stage, gain stage and feed-forward device inside the extracted core with its ports held, the pass device from 0.05 to 6 mA at the corner's vin, the divider and the compensation branches by small-signal runs. It then runs the load step against the transistors with the extracted core. `make model-record` runs a 1 ms load profile on it (`doc/model_record.md`).
 - The test register has a self-checking testbench and a reset test in `verify/`, run in Icarus by the logic bench, and goes through the kit's stock OpenROAD flow by `flow/flow.tcl`, which times the routed block at the slow and fast corners one at a time.
 - The crossover is 0.3 to 0.6 MHz rather than the 1 to 2 MHz first planned. The faults found on the way are in `doc/failures.md`, and the review of the plan in `doc/design_review.rst`.
-- Every simulation runs with 100 source steps, 300 operating-point iterations and a 1 Tohm shunt on every node, and the benches that start from an operating point give ngspice a node set of the regulating state. Without these some operating points fell back to ngspice's transient search. Every bench now refuses a run whose log shows that fallback, and the noise, supply-rejection and quiescent benches refuse a figure unless vout lies within 2% of 1.2 V.
+- Every simulation runs with 100 source steps, 300 operating-point iterations, a 1 Tohm shunt on every node and a charge tolerance of 1e-16 C, and the benches that start from an operating point give ngspice a node set of the regulating state. Without these some operating points fell back to ngspice's transient search. Every bench now refuses a run whose log shows that fallback, and the noise, supply-rejection and quiescent benches refuse a figure unless vout lies within 2% of 1.2 V.
 
 ## Repository
 

@@ -9,6 +9,8 @@ KHOLDO is a linear regulator for the biopotential front end of a wrist-worn moni
 - No external capacitor: stable from 0 to 5 mA with 100 pF on chip, phase margin 68 degrees or more
 - Undershoot of 138 mV or less for a 0.1 to 5 mA step in 1 us, at every corner
 - Soft start at enable and on fast input ramps, output discharge in power down
+- Under-voltage lockout at about 1.91 V rising with 60 mV of hysteresis, so every return of the input is a soft start
+- Current limit of 13 to 22 mA, and pass on admitted only with the input under about 1.4 V
 - Test modes through a 4-wire serial register on a 1.2 V digital supply
 - Verilog-A model, fitted from block simulations at each corner, for records too long for transistor simulation
 
@@ -28,7 +30,8 @@ KHOLDO is a linear regulator for the biopotential front end of a wrist-worn moni
   │                                                    │
  tap ◄─────────── divider (rppd, gain 2) ◄─────────────┤
   ▲                                                    │
-  └── soft start (at enable and on fast vin ramps)     └── discharge (power down)
+  └── soft start ◄── under-voltage lockout (vin)      ├── discharge (power down, lockout)
+                                                       └── current limit (sense finger beside the pass device) ──► v2
 
  bias (beta multiplier, start-up, power down) ──► every stage
  en, pass_on, atest_on, power_down ──► level shifters ──► mode logic ──► test switches
@@ -70,7 +73,7 @@ The reference is taken as noiseless. The five corners are tt (3.0 V, 27 C), slow
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run of this revision, `signoff run signoff/kholdo.toml`, whose values are in `build/signoff/kholdo/spec/values.csv`. Typical is the tt corner, and minimum and maximum are taken over the corners that each row runs at. In the regulator's rows kholdo_core is its extracted layout (capacitance only) and the other blocks are their schematics with the kit's junction areas and estimated wire loads. Signoff's own table marks those rows "on the schematic", because the other blocks are schematic. The table is written by `make datasheet` (`doc/characteristics.tcl`).
+Every figure below comes from one sign-off run of this revision, `signoff run signoff/kholdo.toml`, whose values are in `build/signoff/kholdo/spec/values.csv`. Typical is the tt corner, and minimum and maximum are taken over the corners that each row runs at. The simulated column is read from each run folder's netlist. "Extracted core" means kholdo_core as its extracted layout (capacitance only) with the other blocks as their schematics, with the kit's junction areas and estimated wire loads, and "schematic" means that no block was extracted. Signoff's own table marks the regulator's rows "on the schematic", because the other blocks are schematic. The table is written by `make datasheet` (`doc/characteristics.tcl`).
 
 <!-- characteristics: written by make datasheet (doc/characteristics.tcl) from build/signoff/kholdo/spec/values.csv -->
 | row | condition | min | typ | max | limit | unit | simulated | verdict |
@@ -124,6 +127,9 @@ The conditions of each row are those of its bench:
 
 | row | bench and conditions |
 |---|---|
+| brown_out_overshoot, brown_out_settling | en high, vin dips from 3.6 V to 1.8, 1.5 and 1.0 V for 20 us with 2 us edges, no load and 240 ohm; highest vout, and settling after vin is back |
+| short_circuit_limit_low, short_circuit_limit_high, short_circuit_release_overshoot, short_circuit_release_settling | vout to vss through 1 ohm for 100 us at vin 3.6 V, then released; mean current over the last 30 us, highest vout and settling after the release |
+| lockout_rising, lockout_hysteresis, lockout_pass_level_low, lockout_pass_level_high, lockout_held_levels | the lockout with the bias alone, vin swept at 0.2 V per 100 us, and held at 0.6, 1.0, 1.3, 2.0 and 3.6 V after ramps and falls |
 | output_noise | .noise from the reference source, integrated from 10 Hz to 100 kHz, 5 mA |
 | phase_margin, phase_margin_no_load | .ac with Tian's probe in the tap to fb tie, at 0.1 and 5 mA, and at no load |
 | undershoot | 0.1 to 5 mA step with 1 us edges, drop below the value before the step |
@@ -134,7 +140,7 @@ The conditions of each row are those of its bench:
 | quiescent_current | mean vin current without load, tt |
 | output_peaking | largest \|Zout\| 2 pi f CL from 1 kHz to 1 GHz with the loop closed |
 | line_step_low, line_step_high | vin stepping 2.0 to 3.6 V and back with 5 us edges while regulating, 0 and 5 mA |
-| power_up_overshoot | largest output during the two power-up ramps |
+| power_up_overshoot | largest output during power-up ramps of 1 us, 100 us and 1 ms |
 | model_agreement, model_undershoot, model_phase_margin | the model bench, described under Behavioural model |
 
 ## Typical performance curves
@@ -153,16 +159,15 @@ Each plot is written by `make plots` (`doc/plots.tcl`) from the run folders of t
 
 ## Line and load transients
 
-The line-step rows cover vin steps of 2.0 to 3.6 V and back with 5 us edges. Faster edges and recovery from dropout were run once on the schematic core before the layout and are given here as recorded (`signoff sim signoff/kholdo.toml line_step --corner tt,slow_cold --at iload=0,5e-3 --at edge=1e-6`, and with `--at edge=1e-5 --at vin_low=1.3`):
+The line-step rows cover vin steps of 2.0 to 3.6 V and back with 5 us edges while regulating. Faster edges were run once on the schematic core before the layout and are given here as recorded (`signoff sim signoff/kholdo.toml line_step --corner tt,slow_cold --at iload=0,5e-3 --at edge=1e-6`):
 
 | event | tt | slow_cold |
 |---|---|---|
 | vin 3.6 to 2.0 V in 1 us at 5 mA, lowest vout | 0.36 V | 0.15 V |
 | the same, highest vout after it | 1.44 V | |
 | vin 2.0 to 3.6 V in 1 us, vout range | 1.06 to 1.35 V | |
-| vin from 1.3 V (dropout) to 3.6 V in 10 us at 5 mA, highest vout | 1.54 V | 1.63 V |
 
-A falling edge of 1 us drags the pass gate with vin, and Cm2 then draws about 15 mA from the output. In dropout the loop winds up, and vout follows vin until v1 slews back through Cm1. Keep vin edges at 5 us or slower while regulating, and raise vin out of dropout with en low.
+A falling edge faster than about 5 us leaves v2 behind vin, because the gain stage sinks only about 8 uA into the 15 pF on v2, so the pass device turns off and the loop winds up. Keep vin edges at 5 us or slower while regulating. A dip below the lockout's falling threshold (about 1.85 V) is a brown-out: the regulator is held off with its bias on and restarts with the soft start when vin returns, as the brown-out rows show for dips to 1.8, 1.5 and 1.0 V with 2 us edges.
 
 The load step of the undershoot row also shows the output after the step and after its release (5 to 0.1 mA in 1 us), read from the load-step waveforms of the same sign-off run:
 
@@ -181,11 +186,12 @@ After a release the output rises briefly and then dips further below 1.2 V than 
 | mode | code | action |
 |---|---|---|
 | normal | 00 | all test switches open |
-| pass on | 01 | v1 and v2 to vss, so vout follows vin |
+| pass on | 01, with vin under the pass level | v1 and v2 to vss, so vout follows vin |
+| locked out | vin under the lockout threshold, pass on not admitted | v1 to vss, v2 to vin, output discharged, soft start re-armed, bias on |
 | atest | 10 | v1 to atest through a transmission gate and 200 kohm, regulation continues |
 | power down | 11, or en low | bias off, v1 to vss, v2 to vin, output discharged, no path from vin |
 
-Power down wins over every test mode, and pass on and atest act only while en is high. With dvdd absent every level shifter settles to its inactive level, so the regulator is off and no test mode is set.
+Power down wins over every test mode, and pass on and atest act only while en is high. Pass on is admitted only while vin lies under the pass level (1.39 to 1.42 V over the corners). Between the pass level and the lockout threshold a stored pass on leaves the regulator locked out, and above the threshold it leaves it regulating, so pass on never puts more than about 1.46 V on the load. With dvdd absent every level shifter settles to its inactive level, so the regulator is off and no test mode is set.
 
 The register shifts an 8-bit frame on the rising edge of sclk, MSB first, and applies it on the rising edge of sle. No output changes while a frame shifts. sdo carries the frame's MSB.
 
@@ -215,14 +221,15 @@ The sequence below is the one that the full-chip bench runs at every corner, wit
 2. Raise en. Check vout within 2% of 1.2 V at 0.1 and at 5 mA.
 3. Shift in 1011_00_11 and pulse sle. The key is wrong, so the mode must not change.
 4. Shift in 1010_00_10 for atest, with the tester's 10 pF at 0 V on the pin. vout stays under 1.32 V, and atest settles within 10 mV of v1. Read it with a meter of 100 Mohm or more.
-5. Shift in 1010_00_00 for normal mode, then lower vin to 1.3 V.
-6. Shift in 1010_00_01 for pass on. vout comes within 10% of vin at 1 mA, which tests the pass device and its gate switch.
-7. Lower en with pass on still stored. vin draws under 1 uA.
-8. Shift in 1010_00_00, raise vin back to its level with en low, then raise en.
-9. Shift in 1010_00_11 for power down. vin draws under 1 uA, and vout falls under 0.1 V.
-10. Shift in 1010_00_00. vout settles within 1% of 1.2 V in 20 us.
+5. Shift in 1010_00_00 for normal mode, raise vin to 3.6 V, and shift in 1010_00_01 for pass on. vin is above the pass level, so vout stays within 2% of 1.2 V.
+6. Lower vin to 1.3 V in 20 us. The regulator locks out on the way down, and pass on takes over under the pass level: vout comes within 10% of vin at 1 mA, which tests the pass device and its gate switch.
+7. Raise vin back to 3.6 V in 20 us with pass on still stored. vout stays under 1.5 V throughout and regulates again within 2% of 1.2 V. Lower vin to 1.3 V again.
+8. Lower en with pass on still stored. vin draws under 1 uA.
+9. Shift in 1010_00_00, raise vin back to its level with en low, then raise en.
+10. Shift in 1010_00_11 for power down. vin draws under 1 uA, and vout falls under 0.1 V.
+11. Shift in 1010_00_00. vout settles within 1% of 1.2 V in 20 us.
 
-vin must be raised out of dropout with en low (step 8), because the loop winds up in dropout (see Line and load transients). The bench then removes dvdd and ramps vin up in 1 us and in 1 ms, and vout must stay under 0.1 V through both.
+The bench then removes dvdd and ramps vin up in 1 us and in 1 ms, and vout must stay under 0.1 V through both.
 
 ## Layout
 
