@@ -181,3 +181,12 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Failed: with the code left out of the register's reset branch the reset test gave 0 unknown outputs.
 - Cause: the test never pulsed sle after reset without loading a valid frame first, so the unknown code never reached an output.
 - Fix: the test pulses sle once after reset with the frame still cleared and checks every output. With the fault mode_code_not_reset it gives 120 unknown outputs, and the main testbench 5606 failures (logic bench on a patched copy).
+
+## Operating points of the accuracy samples with the lockout
+- Failed: with the lockout and the current limit in, 1 or 2 of the 16 mismatch samples at vin 2.0 V stopped with "The operating point could not be simulated successfully" at tt, slow_cold, slow_hot and fast_hot (accuracy bench at the five corners). Each sample that failed moved when a node set or an option changed, and further node-set hints for the lockout's taps and the current limit's sense node made every sample fail at four corners.
+- Cause: the regulating operating point now holds two more feedback loops (the lockout's hysteresis and the current limit's excess mirror), and Newton iteration from the node set lands in it for only some samples.
+- Fix: the accuracy bench starts with en low, whose operating point is the regulator off, and enables it at 2 us. Every sample then runs at every corner (0.012 to 0.28% over 160 runs). Starting instead from vin at 0 V stopped one fast_cold sample with "timestep too small".
+
+## Time step collapsing at the lockout's edges
+- Failed: a brown-out dip to 1.8 V at fast_cold with 240 ohm and the 100 us power-up ramp at fast_cold stopped with "timestep too small" (trouble at the en level shifter's input inverter) just as the lockout switched (brown_out and power_up benches at the five corners).
+- Fix: a charge tolerance of 1e-16 C (default 1e-14 C) in every run. Removing either speed-up capacitor, or a smaller maximum step, also let the run through, so the stop lies with the time-step control and not with the circuit.
