@@ -253,8 +253,11 @@ with later work names its entry in ``signoff/pending``.
      - It is no failure. The transistors meet every row with it (134.7 mV of
        undershoot at slow_hot), so no check should catch it, and it is not a
        planted fault. The model-moving circuit fault is the bias resistor
-       drawn twice as long, which the model follows to 285 mV at slow_hot.
-     - fault ``bias_resistor_doubled`` (``model_undershoot``)
+       drawn twice as long, which the model follows to 284 mV at slow_hot.
+       With the current limit, whose level follows the bias, that fault also
+       leaves the regulator short of 5 mA at the cold corners, which stops the
+       model bench there, so it is caught on the transistors' undershoot.
+     - fault ``bias_resistor_doubled`` (``undershoot``)
    * - P1
      - en high, vin dipping to 1.2 V for 20 us with 1 us edges brings vout
        back up to 1.91 V at tt and 1.77 V at slow_cold. The soft start is

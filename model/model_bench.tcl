@@ -34,12 +34,19 @@ proc model::curve {path columns {column 1} {sign 1}} {
 
 # OPERATING POINTS OF THE REGULATOR
 # The levels of v1, v2, vout and tap at the step's two loads, where the blocks are then held.
+# The regulating state is read at the end of a run from enable into the resistor that draws the
+# load at 1.2 V. A direct operating point of the whole regulator, with the lockout's and the current
+# limit's loops, failed to converge at some corners once the bias ran low.
 proc model::operating_point {dir load} {
     set deck [prologue "regulator at $load A"]
     append deck "xdut vin 0 vout tap tap vref atest dvdd en pass_on atest_on power_down kholdo\n"
     append deck ".include $::root/benches/frame.inc\n.param iload=$load\n"
-    append deck ".control\nop\n"
-    append deck [echo_lines {v1 v(xdut.v1) v2 v(xdut.v2) vout v(vout) tap v(tap) vin v(vin)}]
+    append deck ".param steady_enable=0 regulating_hint=0 resistive_load=1\n"
+    append deck "ven en_source 0 pwl(0 0 2u 0 2.001u {dvdd})\n"
+    append deck ".control\noption method=gear reltol=1e-4\ntran 10n 60u 0 50n\n"
+    foreach {name node} {v1 v(xdut.v1) v2 v(xdut.v2) vout v(vout) tap v(tap) vin v(vin)} {
+        append deck "meas tran value_$name find $node at=60u\necho \"value $name \$&value_$name\"\n"
+    }
     append deck ".endc\n.end\n"
     echoed [ngspice $dir op_$load $deck] {v1 v2 vout tap vin}
 }

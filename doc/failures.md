@@ -190,3 +190,8 @@ Each entry is a failure met while the first circuit was built, with its cause an
 ## Time step collapsing at the lockout's edges
 - Failed: a brown-out dip to 1.8 V at fast_cold with 240 ohm and the 100 us power-up ramp at fast_cold stopped with "timestep too small" (trouble at the en level shifter's input inverter) just as the lockout switched (brown_out and power_up benches at the five corners).
 - Fix: a charge tolerance of 1e-16 C (default 1e-14 C) in every run. Removing either speed-up capacitor, or a smaller maximum step, also let the run through, so the stop lies with the time-step control and not with the circuit.
+
+## Bias fault no longer caught through the model
+- Failed: the fault check of `bias_resistor_doubled` against `model_undershoot` counted no catch, because the model bench stopped at slow_cold and fast_cold (`signoff run signoff/kholdo.toml`, faults, extracted core). The regulating operating point at 5 mA did not converge, and once the bench read it from a transient, the fitted model's loop gain was zero at slow_cold.
+- Cause: the current limit is set by the bias. With the bias at a third, it limits near 5 mA at the cold corners, where the regulator settles at 1.187 V with v1 at 0.08 V, and a model fitted there has its input stage saturated.
+- Fix: the model bench reads the regulating state at the end of a run from enable into a resistive load, so it no longer depends on the whole regulator's operating point, and the fault is caught on the transistors' `undershoot` (291 mV at slow_cold, 295 mV at slow_hot, runs of the load_step bench on a patched copy). The model still follows it, to 284 mV at slow_hot (model bench on the patched copy).
