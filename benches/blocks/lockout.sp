@@ -104,58 +104,58 @@ meas tran falling_t when low_vin_excess=0 rise=1 from=630u to=1260u
 meas tran pass_rising_t when under_pass_excess=0 fall=1 from=20u to=630u
 meas tran pass_falling_t when under_pass_excess=0 rise=1 from=630u to=1260u
 
-let rising_v = missing
-let falling_v = missing
-let pass_rising_v = missing
-let pass_falling_v = missing
+let rising_vin = missing
+let falling_vin = missing
+let pass_rising_vin = missing
+let pass_falling_vin = missing
 if rising_t > 0
-  meas tran rising_v find v(vin_sweep) at=$&rising_t
+  meas tran rising_vin find v(vin_sweep) at=$&rising_t
 end
 if falling_t > 0
-  meas tran falling_v find v(vin_sweep) at=$&falling_t
+  meas tran falling_vin find v(vin_sweep) at=$&falling_t
 end
 if pass_rising_t > 0
-  meas tran pass_rising_v find v(vin_sweep) at=$&pass_rising_t
+  meas tran pass_rising_vin find v(vin_sweep) at=$&pass_rising_t
 end
 if pass_falling_t > 0
-  meas tran pass_falling_v find v(vin_sweep) at=$&pass_falling_t
+  meas tran pass_falling_vin find v(vin_sweep) at=$&pass_falling_t
 end
 
-if rising_v < -1e29
+if rising_vin < -1e29
   echo "measure failed: rising_v"
   let failures = failures + 1
 else
-  echo "rising_v = $&rising_v"
+  echo "rising_v = $&rising_vin"
 end
-if falling_v < -1e29
+if falling_vin < -1e29
   echo "measure failed: falling_v"
   let failures = failures + 1
 else
-  echo "falling_v = $&falling_v"
+  echo "falling_v = $&falling_vin"
 end
-if rising_v > -1e29 & falling_v > -1e29
-  let hysteresis_v = rising_v - falling_v
+if rising_vin > -1e29 & falling_vin > -1e29
+  let hysteresis_v = rising_vin - falling_vin
   echo "hysteresis_v = $&hysteresis_v"
 end
 
-if pass_rising_v < -1e29
+if pass_rising_vin < -1e29
   echo "measure failed: pass_rising_v"
   let failures = failures + 1
 else
-  echo "pass_rising_v = $&pass_rising_v"
+  echo "pass_rising_v = $&pass_rising_vin"
 end
-if pass_falling_v < -1e29
+if pass_falling_vin < -1e29
   echo "measure failed: pass_falling_v"
   let failures = failures + 1
 else
-  echo "pass_falling_v = $&pass_falling_v"
+  echo "pass_falling_v = $&pass_falling_vin"
 end
-if pass_rising_v > -1e29 & pass_falling_v > -1e29
-  let pass_level_low_v = pass_rising_v
-  let pass_level_high_v = pass_falling_v
-  if pass_falling_v < pass_rising_v
-    let pass_level_low_v = pass_falling_v
-    let pass_level_high_v = pass_rising_v
+if pass_rising_vin > -1e29 & pass_falling_vin > -1e29
+  let pass_level_low_v = pass_rising_vin
+  let pass_level_high_v = pass_falling_vin
+  if pass_falling_vin < pass_rising_vin
+    let pass_level_low_v = pass_falling_vin
+    let pass_level_high_v = pass_rising_vin
   end
   echo "pass_level_low_v = $&pass_level_low_v"
   echo "pass_level_high_v = $&pass_level_high_v"

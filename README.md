@@ -54,7 +54,7 @@ KHOLDO is a 1.2 V capless low-noise LDO on IHP SG13G2. Its datasheet is [doc/dat
 
 The table comes from `signoff run signoff/kholdo.toml` on this revision, which ends with SIGNOFF PASS, and is written into this file and the datasheet by `make datasheet`. Minimum and maximum are over the corners that each row runs at, and typical is tt. The simulated column is read from each run folder's netlist: "extracted core" means that kholdo_core was its extracted layout (capacitance only) and every other block its leaf schematic with the kit's junction areas and estimated wire loads, and "schematic" that no block was extracted. Signoff's own table marks the regulator's rows "met on the schematic" because the other blocks are schematic. The model rows compare the Verilog-A model, fitted from the extracted core with its ports held, with the transistors.
 
-The drawn core's own configuration, `signoff run signoff/kholdo_core.toml`, also ends with SIGNOFF PASS: DRC, LVS, extraction and its load step (79.2 to 138.1 mV, limit 250 mV). The five planted faults are caught: the soft start's timing capacitor tied straight to vin fails `line_step_low`, the bias resistor drawn twice as long fails `undershoot` (291 and 295 mV at slow_cold and slow_hot) and moves the model's undershoot to 284 mV at slow_hot, Cm2 wired to v1 in the layout script fails LVS, a key bit flipped in the register fails `logic_bench`, and the register's mode code left out of reset fails `logic_reset`. What is not built yet is listed in `signoff/pending`, which CI prints: the drawn blocks other than the core and their configuration, the macro, the repair of 2 us line edges, the 90 uA current target, the core's v2 route, the model's noise and supply views and the datasheet's user parameters.
+The drawn core's own configuration, `signoff run signoff/kholdo_core.toml`, also ends with SIGNOFF PASS: DRC, LVS, extraction and its load step (78.4 to 137.2 mV, limit 250 mV). The five planted faults are caught: the soft start's timing capacitor tied straight to vin fails `line_step_low`, the bias resistor drawn twice as long fails `undershoot` (291 and 295 mV at slow_cold and slow_hot) and moves the model's undershoot to 284 mV at slow_hot, Cm2 wired to v1 in the layout script fails LVS, a key bit flipped in the register fails `logic_bench`, and the register's mode code left out of reset fails `logic_reset`. What is not built yet is listed in `signoff/pending`, which CI prints: the drawn blocks other than the core and their configuration, the macro, the repair of 2 us line edges, the 90 uA current target, the core's v2 route, the model's noise and supply views and the datasheet's user parameters.
 
 ## Design
 

@@ -5,8 +5,8 @@ KHOLDO is a linear regulator for the biopotential front end of a wrist-worn moni
 ## Features
 
 - 19.5 uVrms output noise from 10 Hz to 100 kHz at 5 mA (tt)
-- 96 uA quiescent current without load (tt)
-- No external capacitor: stable from 0 to 5 mA with 100 pF on chip, phase margin 68 degrees or more
+- 98.5 uA quiescent current without load (tt), the lockout and the current limit included
+- No external capacitor: stable from 0 to 5 mA with 100 pF on chip, phase margin 67.9 degrees or more
 - Undershoot of 138 mV or less for a 0.1 to 5 mA step in 1 us, at every corner
 - Soft start at enable and on fast input ramps, output discharge in power down
 - Under-voltage lockout at about 1.91 V rising with 60 mV of hysteresis, so every return of the input is a soft start
@@ -173,11 +173,11 @@ The load step of the undershoot row also shows the output after the step and aft
 
 | corner | highest vout after the step | highest vout after the release | lowest vout after the release |
 |---|---|---|---|
-| tt | 1.252 V | 1.252 V | 1.145 V |
-| slow_cold | 1.276 V | 1.258 V | 1.146 V |
-| slow_hot | 1.285 V | 1.275 V | 1.133 V |
+| tt | 1.252 V | 1.252 V | 1.146 V |
+| slow_cold | 1.275 V | 1.258 V | 1.147 V |
+| slow_hot | 1.284 V | 1.275 V | 1.133 V |
 | fast_cold | 1.227 V | 1.238 V | 1.155 V |
-| fast_hot | 1.236 V | 1.250 V | 1.143 V |
+| fast_hot | 1.236 V | 1.250 V | 1.144 V |
 
 After a release the output rises briefly and then dips further below 1.2 V than it rose, because the loop has to pull v2 back up through the gain stage's mirror. No row of the specification bounds it, and the output is back within 1% in under 3 us.
 
@@ -233,7 +233,7 @@ The bench then removes dvdd and ramps vin up in 1 us and in 1 ms, and vout must 
 
 ## Layout
 
-The error amplifier with its compensation network (kholdo_core) is drawn in Magic by `layout/kholdo_core.tcl` with the kit's device procedures and explicit wires. It measures 196 um by 277.5 um (54,390 um2) with 92 devices including dummies, most of it the 25 and 7 MIM units of Cm1 and Cm2. The input pair is a crossed common centroid in its own well, and the load mirror is interdigitated. The drawn-core configuration, `signoff run signoff/kholdo_core.toml`, passes DRC, LVS and extraction, and its load step with the extracted core gives 79.2 to 138.1 mV over the corners (limit 250 mV). The other blocks are schematic in every figure here.
+The error amplifier with its compensation network (kholdo_core) is drawn in Magic by `layout/kholdo_core.tcl` with the kit's device procedures and explicit wires. It measures 196 um by 277.5 um (54,390 um2) with 92 devices including dummies, most of it the 25 and 7 MIM units of Cm1 and Cm2. The input pair is a crossed common centroid in its own well, and the load mirror is interdigitated. The drawn-core configuration, `signoff run signoff/kholdo_core.toml`, passes DRC, LVS and extraction, and its load step with the extracted core gives 78.4 to 137.2 mV over the corners (limit 250 mV). The other blocks are schematic in every figure here.
 
 ![kholdo_core layout](kholdo_core_layout.png)
 
@@ -245,10 +245,10 @@ The model bench fits the parameters at each corner from runs of the blocks alone
 
 | figure (model bench, same sign-off run) | tt | over the corners |
 |---|---|---|
-| undershoot, transistors with the extracted core | 103.7 mV | 79.2 to 138.1 mV |
-| undershoot, model | 96.2 mV | 72.7 to 129.3 mV |
-| difference (model_agreement, limit 15% at tt) | 7.2% | 6.4 to 8.4% |
-| model phase margin, worst of 0.1 and 5 mA | 72.9 deg | 72.0 to 73.2 deg |
-| pass device gm at 0.15, 1 and 5 mA, fitted | 2.46, 8.98, 21.3 mS | |
+| undershoot, transistors with the extracted core | 102.8 mV | 78.4 to 137.2 mV |
+| undershoot, model | 96.0 mV | 72.3 to 129.0 mV |
+| difference (model_agreement, limit 15% at tt) | 6.6% | 6.0 to 7.8% |
+| model phase margin, worst of 0.1 and 5 mA | 72.9 deg | 72.1 to 73.2 deg |
+| pass device gm at 0.15, 1 and 5 mA, fitted | 2.47, 9.02, 21.4 mS | |
 
 The model runs the 1 ms load profile of `make model-record` in under 0.4 s of CPU time. Its result is in [model_record.md](model_record.md).
