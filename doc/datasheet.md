@@ -82,45 +82,67 @@ Every figure below comes from one sign-off run of this revision, `signoff run si
 | full_chip | 5 corners | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
 | output_noise | 4 corners | 18.71 | 19.49 | 23.87 | <= 60 | uVrms | extracted core | met |
 | output_noise_stretch | 4 corners | 18.71 | 19.49 | 23.87 | <= 40 | uVrms | extracted core | met |
-| phase_margin | 5 corners, iload=0.0001 | 70.58 | 71.6 | 72.18 | >= 50 | deg | extracted core | met |
-| phase_margin | 5 corners, iload=0.005 | 71.95 | 72.85 | 73.06 | >= 50 | deg | extracted core | met |
-| phase_margin_no_load | 5 corners, iload=0 | 68.11 | 69.06 | 69.65 | >= 50 | deg | extracted core | met |
-| undershoot | 5 corners | 79.16 | 103.7 | 138.1 | <= 250 | mV | extracted core | met |
-| settling | 5 corners, iload=0.0001 | 5.803 | 8.196 | 9.019 | <= 20 | us | extracted core | met |
-| settling | 5 corners, iload=0.005 | 5.823 | 8.232 | 9.028 | <= 20 | us | extracted core | met |
-| power_up | 5 corners, ramp=1e-06 | 5.241 | 7.495 | 8.096 | <= 20 | us | extracted core | met |
+| phase_margin | 5 corners, iload=0.0001 | 70.54 | 71.61 | 72.16 | >= 50 | deg | extracted core | met |
+| phase_margin | 5 corners, iload=0.005 | 71.95 | 72.85 | 73.07 | >= 50 | deg | extracted core | met |
+| phase_margin_no_load | 5 corners, iload=0 | 67.99 | 69.06 | 69.57 | >= 50 | deg | extracted core | met |
+| undershoot | 5 corners | 78.38 | 102.8 | 137.2 | <= 250 | mV | extracted core | met |
+| settling | 5 corners, iload=0.0001 | 5.95 | 8.353 | 9.23 | <= 20 | us | extracted core | met |
+| settling | 5 corners, iload=0.005 | 5.952 | 8.33 | 9.209 | <= 20 | us | extracted core | met |
+| power_up | 5 corners, ramp=1e-06 | 5.536 | 7.656 | 8.337 | <= 20 | us | extracted core | met |
 | power_up | 5 corners, ramp=0.001 | 0 | 0 | 0 | <= 20 | us | extracted core | met |
-| psrr_1k | 5 corners | 93.16 | 99.5 | 101.1 | >= 45 | dB | extracted core | met |
-| psrr_100k | 5 corners | 28.09 | 32.69 | 37.34 | >= 25 | dB | extracted core | met |
-| output_accuracy | 5 corners, 16 samples, vdd=2.0 | 0.001701 | 0.08691 | 0.1821 | <= 2 | % | extracted core | met |
-| output_accuracy | 5 corners, 16 samples, vdd=3.6 | 0.001264 | 0.08641 | 0.1815 | <= 2 | % | extracted core | met |
-| quiescent_current | tt | 96 | 96 | 96 | <= 100 | uA | extracted core | met |
-| model_agreement | tt | 7.185 | 7.185 | 7.185 | <= 15 | % | model, fitted from the extracted core | met |
+| psrr_1k | 5 corners | 93.12 | 99.41 | 101.1 | >= 45 | dB | extracted core | met |
+| psrr_100k | 5 corners | 28.07 | 32.69 | 37.33 | >= 25 | dB | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=2.0 | 0.01196 | 0.08322 | 0.2752 | <= 2 | % | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=3.6 | 0.0125 | 0.08284 | 0.2736 | <= 2 | % | extracted core | met |
+| quiescent_current | tt | 98.48 | 98.48 | 98.48 | <= 100 | uA | extracted core | met |
+| model_agreement | tt | 6.626 | 6.626 | 6.626 | <= 15 | % | model, fitted from the extracted core | met |
 | logic_bench | one run | 0 | 0 | 0 | <= 0 | checks | RTL | met |
 | logic_reset | one run | 0 | 0 | 0 | <= 0 | outputs | RTL | met |
 | logic_setup_slack | one run | 19.53 | 19.53 | 19.53 | >= 0 | ns | routed register | met |
 | logic_hold_slack | one run | 0.104 | 0.104 | 0.104 | >= 0 | ns | routed register | met |
 | logic_route | one run | 0 | 0 | 0 | <= 0 | violations | routed register | met |
-| output_peaking | 5 corners, iload=0 | 0.9062 | 1.022 | 1.136 | <= 1.3 | ratio | extracted core | met |
-| output_peaking | 5 corners, iload=0.0001 | 0.9082 | 1 | 1.113 | <= 1.3 | ratio | extracted core | met |
-| output_peaking | 5 corners, iload=0.005 | 1.002 | 1.115 | 1.247 | <= 1.3 | ratio | extracted core | met |
-| compensation_phase_agreement | 5 corners | 0.7865 | 0.9489 | 1.173 | <= 10 | deg | core leaves, schematic | met |
-| compensation_ugf_agreement | 5 corners | 0.1896 | 0.2789 | 0.3411 | <= 20 | % | core leaves, schematic | met |
-| compensation_damping | 5 corners | 0.573 | 0.5763 | 0.6098 | >= 0.5 | ratio | core leaves, schematic | met |
+| output_peaking | 5 corners, iload=0 | 0.907 | 1.022 | 1.147 | <= 1.3 | ratio | extracted core | met |
+| output_peaking | 5 corners, iload=0.0001 | 0.9075 | 0.9998 | 1.112 | <= 1.3 | ratio | extracted core | met |
+| output_peaking | 5 corners, iload=0.005 | 1.001 | 1.114 | 1.244 | <= 1.3 | ratio | extracted core | met |
+| compensation_phase_agreement | 5 corners | 0.7883 | 0.9484 | 1.177 | <= 10 | deg | schematic | met |
+| compensation_ugf_agreement | 5 corners | 0.2341 | 0.283 | 0.3549 | <= 20 | % | schematic | met |
+| compensation_damping | 5 corners | 0.5607 | 0.5765 | 0.6102 | >= 0.5 | ratio | schematic | met |
 | full_chip_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | extracted core | met |
 | register_cosim | 5 corners | 0 | 0 | 0 | <= 0 | checks | RTL in d_cosim | met |
-| power_up_overshoot | 5 corners, ramp=1e-06 | 1.204 | 1.206 | 1.209 | <= 1.32 | V | extracted core | met |
-| power_up_overshoot | 5 corners, ramp=0.001 | 1.227 | 1.237 | 1.25 | <= 1.32 | V | extracted core | met |
+| power_up_overshoot | 5 corners, ramp=1e-06 | 1.203 | 1.205 | 1.206 | <= 1.32 | V | extracted core | met |
+| power_up_overshoot | 5 corners, ramp=0.0001 | 1.202 | 1.202 | 1.203 | <= 1.32 | V | extracted core | met |
+| power_up_overshoot | 5 corners, ramp=0.001 | 1.202 | 1.203 | 1.203 | <= 1.32 | V | extracted core | met |
 | level_shifter | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
 | level_shifter_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | schematic | met |
 | mode_logic | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
 | test_switches | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
-| line_step_low | 5 corners, iload=0 | 1.146 | 1.158 | 1.167 | >= 1.08 | V | extracted core | met |
+| line_step_low | 5 corners, iload=0 | 1.146 | 1.158 | 1.168 | >= 1.08 | V | extracted core | met |
 | line_step_low | 5 corners, iload=0.005 | 1.155 | 1.165 | 1.173 | >= 1.08 | V | extracted core | met |
 | line_step_high | 5 corners, iload=0 | 1.234 | 1.244 | 1.256 | <= 1.32 | V | extracted core | met |
 | line_step_high | 5 corners, iload=0.005 | 1.23 | 1.238 | 1.249 | <= 1.32 | V | extracted core | met |
-| model_undershoot | 5 corners | 72.68 | 96.24 | 129.3 | <= 250 | mV | model, fitted from the extracted core | met |
+| short_circuit_limit_low | 5 corners | 13.17 | 16.7 | 22.28 | >= 10 | mA | extracted core | met |
+| short_circuit_limit_high | 5 corners | 13.17 | 16.7 | 22.28 | <= 30 | mA | extracted core | met |
+| short_circuit_release_overshoot | 5 corners | 1.2 | 1.2 | 1.202 | <= 1.32 | V | extracted core | met |
+| short_circuit_release_settling | 5 corners | 0.8384 | 1.066 | 1.335 | <= 20 | us | extracted core | met |
+| model_undershoot | 5 corners | 72.32 | 95.97 | 129 | <= 250 | mV | model, fitted from the extracted core | met |
 | model_phase_margin | 5 corners | 72.1 | 72.85 | 73.18 | >= 50 | deg | model, fitted from the extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.8, iload=0 | 1.2 | 1.2 | 1.235 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.8, iload=0.005 | 1.203 | 1.203 | 1.26 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.5, iload=0 | 1.2 | 1.2 | 1.2 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.5, iload=0.005 | 1.203 | 1.203 | 1.205 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.0, iload=0 | 1.2 | 1.2 | 1.2 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.0, iload=0.005 | 1.203 | 1.203 | 1.205 | <= 1.32 | V | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.8, iload=0 | 4.429 | 7.49 | 11.19 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.8, iload=0.005 | 4.481 | 7.532 | 11.26 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.5, iload=0 | 4.616 | 7.669 | 11.36 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.5, iload=0.005 | 4.664 | 7.713 | 11.42 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.0, iload=0 | 4.834 | 7.886 | 11.57 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.0, iload=0.005 | 4.883 | 7.929 | 11.63 | <= 20 | us | extracted core | met |
+| lockout_rising | 5 corners | 1.913 | 1.915 | 1.919 | <= 1.95 | V | schematic | met |
+| lockout_hysteresis | 5 corners | 0.05621 | 0.0615 | 0.0692 | >= 0.05 | V | schematic | met |
+| lockout_pass_level_low | 5 corners | 1.389 | 1.391 | 1.392 | >= 1.35 | V | schematic | met |
+| lockout_pass_level_high | 5 corners | 1.408 | 1.411 | 1.415 | <= 1.5 | V | schematic | met |
+| lockout_held_levels | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
 <!-- end of characteristics -->
 
 The conditions of each row are those of its bench:
