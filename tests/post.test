@@ -451,7 +451,7 @@ test post-1 {an unknown bench fails} -body {
     post [temporaryDirectory] nobench
 } -match glob -result {*unknown bench*}
 
-foreach dir [concat {good low down missing overshoot passon} $run_folders] {
+foreach dir [concat {good low down missing overshoot passon swing passhigh passstored} $run_folders] {
     file delete -force [file join [temporaryDirectory] $dir]
 }
 cleanupTests
