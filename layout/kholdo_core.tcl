@@ -161,8 +161,9 @@ device cm2 cap_cmim [dict merge [sg13g2::cap_cmim_defaults] {w 30 l 30 nx 1 ny 7
 
 # ROUTING PLAN
 # One Metal4 line a net on the east side joins the blocks. Between the NMOS and PMOS bands runs a
-# channel of Metal3 tracks, which the devices reach by Metal4 drops.
-set nets {vss vin tail pbias nbias vref fb v1 d1 pg v2}
+# channel of Metal3 tracks, which the devices reach by Metal4 drops. The vss line runs between fb
+# and v1 as a shield.
+set nets {vin tail pbias nbias vref fb vss v1 d1 pg v2}
 set line_x {}
 set index 0
 foreach net $nets {
@@ -193,7 +194,7 @@ foreach net $nets {
     vertical m4 [line $net] $bar_bottom $bar_top 0.8
 }
 foreach net {vss vin tail pbias nbias v1 d1 pg v2} {
-    horizontal m3 [track $net] 33.0 [expr {[line $net] + 0.4}]
+    horizontal m3 [track $net] 31.0 [expr {[line $net] + 0.4}]
     via 3 [line $net] [track $net]
 }
 horizontal m3 [track vout] 100.0 [expr {$vout_x + 0.4}]
@@ -224,7 +225,8 @@ topvia $rm1_x 164.5
 stack $rm1_x 164.5 2 5
 
 # RM2 ABOVE CM2
-# n2 from the top end of the Cm2 column. v2 and the ring's vss run east in Metal3.
+# n2 from the top end of the Cm2 column. v2 and the ring's vss drop to the channel west of the
+# NMOS band, so that neither passes the input pair.
 set rm2_x 15.6
 set rm2_y 232.0
 column_strip $rm2_x 222.5 224.0
@@ -272,8 +274,10 @@ foreach {x y half stack_y} [list $rm1_x $resistor_y 1.74 164.5 $rm2_x $rm2_y 2.2
 horizontal m3 [expr {$resistor_y + 1.74}] [expr {$rm1_x - 0.3}] [expr {$rm1_x + 0.3}]
 drop v1 $rm1_x [expr {$resistor_y + 1.74}]
 set v2_y [expr {$rm2_y + 2.24}]
-horizontal m3 $v2_y [expr {$rm2_x - 0.3}] [expr {[line v2] + 0.4}]
-via 3 [line v2] $v2_y
+set v2_drop_x 31.6
+set vss_drop_x 32.8
+horizontal m3 $v2_y [expr {$rm2_x - 0.3}] [expr {$v2_drop_x + 0.3}]
+drop v2 $v2_drop_x $v2_y
 
 # dummy bars to the rings, and Rm1's east one to the load mirror's outer strip
 horizontal m1 $resistor_y 34.0 [expr {$rm1_x - 1.98}] 0.3
@@ -281,8 +285,8 @@ horizontal m1 $resistor_y [expr {$rm1_x + 1.98}] [expr {[strip_x $load_mirror_x 
 horizontal m1 $rm2_y 11.1 [expr {$rm2_x - 1.98}] 0.3
 horizontal m1 $rm2_y [expr {$rm2_x + 1.98}] 20.1 0.3
 ring_tap 20.1 233.0
-horizontal m3 233.0 20.1 [expr {[line vss] + 0.4}]
-via 3 [line vss] 233.0
+horizontal m3 233.0 20.1 [expr {$vss_drop_x + 0.3}]
+drop vss $vss_drop_x 233.0
 
 # load mirror: dummy, MLOAD_OUT x2, MLOAD_DIODE x4, MLOAD_OUT x2, dummy (ABBA by finger pairs)
 strips_to_bus $load_mirror_x 4 10 {0 1 3 5 7 9 10} [expr {$load_mirror_y - 1.6}]
@@ -384,6 +388,13 @@ via 3 [line fb] $pair_y
 
 # well ring to tail, under the lower row's tail bus
 ring_tap 151.2 [expr {$lower - 6.0}]
+
+# substrate ring of the pair to vss
+set guard_y [expr {$pair_y + 3.5}]
+ring 125.8 [expr {$pair_y - 30.4}] 154.2 [expr {$pair_y + 30.4}] ptap
+ring_tap 154.2 $guard_y
+horizontal m3 $guard_y 154.2 [expr {[line vss] + 0.4}]
+via 3 [line vss] $guard_y
 
 # PORTS
 foreach net {vin vss pbias nbias vref fb v1 v2} {
