@@ -16,13 +16,24 @@ NETLISTS := $(patsubst schematic/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists rtl stimulus test tcltest signoff clean
 
-all: netlists rtl stimulus layout model
+all: netlists rtl stimulus metered layout model
 
 # FULL-CHIP STIMULUS
 stimulus: benches/full_chip_stimulus.inc
 
 benches/full_chip_stimulus.inc: benches/full_chip_stimulus.tcl
 	tclsh $<
+
+# METERED TOP LEVEL
+# The quiescent bench reads the current of each block through this copy of kholdo, typed out from it.
+METERED := $(BUILD)/bench/kholdo_metered.spice
+
+.PHONY: metered
+metered: $(METERED)
+
+$(METERED): spice/kholdo.spice benches/metered_top.tcl
+	mkdir -p $(dir $@)
+	tclsh benches/metered_top.tcl $< $@
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)

@@ -78,6 +78,8 @@ proc bench_line_step {} {
     figure vout_max_v [measure::maximum $vout $from $to]
 }
 
+# The blocks' currents come from meters on their supply pins and must add up to the input
+# current, otherwise a block went unmetered and no figure is printed.
 proc bench_quiescent {} {
     set current [waveform vin_current.txt]
     set vout [waveform vout.txt]
@@ -85,8 +87,17 @@ proc bench_quiescent {} {
     set to [lindex $current end 0]
     require_regulating [measure::minimum $vout $from $to]
     require_regulating [measure::maximum $vout $from $to]
+    set total [expr {1e6 * [measure::average $current $from $to]}]
+    set meters {}
+    foreach meter {pass sense core bias lockout limit rest} {
+        dict set meters $meter [expr {1e6 * [measure::average [waveform meter_$meter.txt] $from $to]}]
+    }
+    set blocks [measure::block_currents $meters $total [expr {1e6 * [param sum_tolerance]}]]
     figure vout_v [measure::average $vout $from $to]
-    figure iq_ua [expr {1e6 * [measure::average $current $from $to]}]
+    figure iq_ua $total
+    dict for {block value} $blocks {
+        figure ${block}_ua $value
+    }
 }
 
 proc bench_accuracy {} {

@@ -13,4 +13,4 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vout}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=v1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {3.75 times the gain-stage input at the same density, about 32 uA; its current also keeps the pass device busy at no load, which damps the output at 0 mA} 40 -50 0 0 0.2 0.2 {}
+T {15 squares at the gain-stage input's density, about 32 uA; its current also keeps the pass device busy at no load, which damps the output at 0 mA} 40 -50 0 0 0.2 0.2 {}

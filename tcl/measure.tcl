@@ -316,6 +316,32 @@ proc measure::integrated_noise {table from to} {
     expr {sqrt($power)}
 }
 
+# CURRENT BY BLOCK
+
+# Currents of the blocks from meters that each read the current into one pin: the supply pin of the
+# pass device, core, bias, lockout, current limit and the rest together, and the pass device's sense
+# pin. The sense finger's current leaves through that pin into the current limit, so it is taken off
+# the pass device and counted with the limit. The blocks must add up to the input current within
+# tolerance, all in the same unit.
+proc measure::block_currents {meters total tolerance} {
+    foreach name {pass sense core bias lockout limit rest} {
+        if {![dict exists $meters $name]} {
+            error "measure: no meter $name"
+        }
+        set $name [dict get $meters $name]
+    }
+    if {$sense > $tolerance} {
+        error "measure: the sense pin takes in $sense, so its meter reads the wrong way"
+    }
+    set blocks [dict create pass_device [expr {$pass + $sense}] core $core bias $bias \
+        lockout $lockout sense_and_limit [expr {$limit - $sense}] rest $rest]
+    set sum [tcl::mathop::+ {*}[dict values $blocks]]
+    if {abs($sum - $total) > $tolerance} {
+        error "measure: the blocks draw $sum and the input $total, more than $tolerance apart"
+    }
+    return $blocks
+}
+
 # SIMULATOR OUTPUT
 
 proc measure::read_file {path what} {

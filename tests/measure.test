@@ -310,6 +310,33 @@ test noise-2 {a spectrum that misses the band fails} -body {
     measure::integrated_noise {{100 1e-7} {1000 1e-7}} 10 100e3
 } -returnCodes error -match glob -result {*does not cover*}
 
+# CURRENT BY BLOCK
+# Meters as the quiescent bench reads them: 0.7 leaves the pass device through its sense pin, so
+# the pass device gives 49.3 to vout and the limit counts 0.7 plus its own 0.01. Input 88.0.
+
+set meters {pass 50.0 sense -0.7 core 32.5 bias 4.2 lockout 1.0 limit 0.01 rest 0.29}
+
+test block_currents-1 {the sense finger moves from the pass device to the limit} -body {
+    dict map {name value} [measure::block_currents $meters 88.0 0.01] { format %.2f $value }
+} -result {pass_device 49.30 core 32.50 bias 4.20 lockout 1.00 sense_and_limit 0.71 rest 0.29}
+
+test block_currents-2 {a core twice as large no longer adds up to the input} -body {
+    measure::block_currents [dict replace $meters core 65.0] 88.0 0.01
+} -returnCodes error -match glob -result {*the blocks draw 120.5 and the input 88.0*}
+
+test block_currents-3 {an input under and over the blocks' sum by more than the tolerance fails both ways} -body {
+    list [catch {measure::block_currents $meters 87.98 0.01}] [catch {measure::block_currents $meters 88.02 0.01}] \
+        [catch {measure::block_currents $meters 87.995 0.01}] [catch {measure::block_currents $meters 88.005 0.01}]
+} -result {1 1 0 0}
+
+test block_currents-4 {a sense meter that reads the wrong way is refused, though the sum holds} -body {
+    measure::block_currents [dict replace $meters sense 0.7 pass 48.6] 88.0 0.01
+} -returnCodes error -match glob -result {*sense pin takes in 0.7*}
+
+test block_currents-5 {a missing meter fails} -body {
+    measure::block_currents [dict remove $meters lockout] 87.0 0.01
+} -returnCodes error -result {measure: no meter lockout}
+
 # SIMULATOR OUTPUT
 
 # ngspice's own log of an operating point that it found only by the transient fallback, and of the

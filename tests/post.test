@@ -200,18 +200,31 @@ proc supply_run {name vout} {
         operating_point.txt [printed_vout $vout] supply_response.txt $response]
 }
 
-# 96 uA drawn throughout, with vout at a level that can move between two times.
-proc quiescent_run {name vout {from 0} {to 0} {level 0}} {
+# 96 uA drawn throughout, with vout at a level that can move between two times. The meters give
+# 52.3 uA to the pass device (0.7 uA leave through its sense pin), 36 to the core, 4.5 to the bias,
+# 1.8 to the lockout, 0.71 to the sense finger and limit and 0.69 to the rest.
+set quiescent_meters {pass 53e-6 sense -0.7e-6 core 36e-6 bias 4.5e-6 lockout 1.8e-6 limit 0.01e-6 rest 0.69e-6}
+
+proc quiescent_run {name vout {from 0} {to 0} {level 0} {meters {}}} {
+    set meters [dict merge $::quiescent_meters $meters]
     set current "time vin_current\n"
     set output "time v(vout)\n"
+    set tables [dict map {meter value} $meters { set value "time i(v.xdut.vmeter_$meter)\n" }]
     for {set k 0} {$k <= 400} {incr k} {
         set t [expr {$k * 1e-7}]
         set v [expr {$t >= $from && $t < $to ? $level : $vout}]
         append current "$t 96e-6\n"
         append output "$t $v\n"
+        dict for {meter value} $meters {
+            dict append tables $meter "$t $value\n"
+        }
     }
-    run_folder $name [dict create run.sp "* quiescent\n.param target=1.2 iload=0 average_from=20u\n" \
+    set files [dict create run.sp "* quiescent\n.param target=1.2 iload=0 average_from=20u sum_tolerance=10n\n" \
         run.log $::normal_log vin_current.txt $current vout.txt $output]
+    dict for {meter table} $tables {
+        dict set files meter_$meter.txt $table
+    }
+    run_folder $name $files
 }
 
 test noise-1 {a regulating run gives its noise and output} -body {
@@ -239,10 +252,11 @@ test supply_rejection-2 {an output below its target gives no rejection figure} -
     list [figure_of $output psrr_1k_db] [string match "*vout is 1.15 V*" $output]
 } -result {{no psrr_1k_db} 1}
 
-test quiescent-1 {a regulating run gives its current} -body {
+test quiescent-1 {a regulating run gives its current and the current of each block} -body {
     set output [post [quiescent_run quiescent_good 1.2] quiescent]
-    list [format %.3f [figure_of $output iq_ua]] [figure_of $output vout_v]
-} -result {96.000 1.2}
+    concat [format %.3f [figure_of $output iq_ua]] [figure_of $output vout_v] [lmap block {
+        pass_device core bias lockout sense_and_limit rest} { format %.3f [figure_of $output ${block}_ua] }]
+} -result {96.000 1.2 52.300 36.000 4.500 1.800 0.710 0.690}
 
 test quiescent-2 {with en held low the current is refused} -body {
     set output [post [quiescent_run quiescent_off 0.0] quiescent]
@@ -256,6 +270,26 @@ test quiescent-3 {a dip out of the band inside the averaging window is refused} 
 test quiescent-4 {a dip before the averaging window is not} -body {
     format %.3f [figure_of [post [quiescent_run quiescent_early 1.2 5e-6 6e-6 0.0] quiescent] iq_ua]
 } -result 96.000
+
+test quiescent-5 {blocks that draw 1 uA less than the input give no figure} -body {
+    set output [post [quiescent_run quiescent_short 1.2 0 0 0 {rest -0.31e-6}] quiescent]
+    list [figure_of $output iq_ua] [figure_of $output core_ua] [string match "*the blocks draw 95.0* and the input 96.0*" $output]
+} -result {{no iq_ua} {no core_ua} 1}
+
+test quiescent-6 {a missing meter table gives no figure} -body {
+    set dir [quiescent_run quiescent_missing 1.2]
+    file delete [file join $dir meter_bias.txt]
+    set output [post $dir quiescent]
+    list [figure_of $output iq_ua] [string match "*no table*meter_bias.txt*" $output]
+} -result {{no iq_ua} 1}
+
+test quiescent-7 {a garbled meter table gives no figure} -body {
+    set dir [quiescent_run quiescent_garbled 1.2]
+    set channel [open [file join $dir meter_core.txt] a]
+    puts $channel "4.01e-5 3.6e-5x"
+    close $channel
+    figure_of [post $dir quiescent] core_ua
+} -result {no core_ua}
 
 # Probe tables of the two-pole loop 1000 / ((1 + s/1 kHz)(1 + s/1 MHz)) seen through a probe
 # loaded by Z = 1 ohm and Y = 1 mS, and a bare 100 pF on the output. By closed form the loop
@@ -437,8 +471,8 @@ test frame-1 {every regulator deck stands on the frame} -body {
         set channel [open $path r]
         set text [read $channel]
         close $channel
-        if {![regexp -line {^xdut .* kholdo$} $text]} continue
-        if {![regexp -line {^xdut .* kholdo\n\.include \$ROOT/benches/frame\.inc$} $text]
+        if {![regexp -line {^xdut .* kholdo(_metered)?$} $text]} continue
+        if {![regexp -line {^xdut .* kholdo(_metered)?\n\.include \$ROOT/benches/frame\.inc$} $text]
             || [regexp -line {^\.include .*/spice/} $text]
             || [regexp -line {^(rsupply|vreference|rreference|ren|rmeter|xload|\.nodeset) } $text]} {
             lappend wrong [file tail $path]

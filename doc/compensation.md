@@ -9,7 +9,7 @@ We use the paper's figure-2 circuit with the stray capacitance at every stage ou
 - v1 gets gm1 vin and has Ro1 and Co1 to ground, with Rm1 in series with Cm1 to vout.
 - v2 gets +gm2 v1 (the second stage does not invert) and has Ro2 and Co2 to ground, with Rm2 in series with Cm2 to vout and Cgd to vout.
 - vout gets -gmL v2 and -gmf v1 and has RL and CL to ground. The feed-forward path has the same sign as the gm2 gmL path.
-- The divider feeds back beta(s) = beta0 / (1 + s Rfb Cfb), with beta0 = 0.5 and Rfb = R1 || R2 = 15 kohm.
+- The divider feeds back beta(s) = beta0 / (1 + s Rfb Cfb), with beta0 = 0.5 and Rfb = R1 || R2 = 18 kohm.
 
 The amplifier inverts, so Av(0) is negative. We define the loop gain as T = -beta Av. It is positive at DC, like the return ratio that a Tian probe measures in a negative-feedback loop, and the phase margin is 180 degrees plus the phase of T where |T| = 1. The .ac file must use the same sign.
 
@@ -77,3 +77,5 @@ The compensation bench is to hold `pm_difference_deg` within 10 degrees and `ugf
 The compensation bench (`design/compensation_bench.tcl`, bench `compensation` of `signoff/kholdo.toml`) takes the model's values from the transistors at each corner and at 0, 0.1 and 5 mA. It finds the operating point of the whole regulator, then holds v1, v2, vout and fb at that point with sources and drives each in turn, so that the admittances at 10 Hz give the transconductances and resistances and those at 100 kHz the capacitances. The compensation network is measured alone at 1 MHz. It then runs the loop bench's .ac and compares the two.
 
 The no-load placement at tt (`tclsh design/compensation.tcl place load_0.params 430k load_5e-3.params` on the files of that bench) asks for Rm1 = 17.9 kohm, Cm1 = 33 pF, Rm2 = 0.39 kohm and Cm2 = 37 pF, with 86 to 91 degrees of margin in the model. With these values substituted in the transistor circuit the loop bench gave 86 to 89 degrees at tt, but the load step gave 301 mV of undershoot at slow_hot, over the 250 mV limit, because the inner loop's output inductance grows with Cm2 + Co2. These two runs were made with a scratch copy of the network and are not kept. The circuit therefore uses Cm1 = 34 pF, Rm1 = 0.84 kohm, Cm2 = 9.6 pF and Rm2 = 1.1 kohm, found by a sweep of the loop bench, and the model is used to check that network at every corner.
+
+The model has no node for the gain stage's PMOS mirror. With the 1:3 mirror its pole lies near 34 MHz at tt (the diode's gm over the two gate capacitances, 66 MHz with the earlier 1:1 mirror), two decades above the crossover, so the admittances at 10 Hz and 100 kHz take gm2 through it unchanged. The compensation bench with every block as its schematic agrees within 1.4 degrees and 0.7% at every corner and load with that mirror. Whatever the mirror pole does to the inner resonance near 8 MHz at 5 mA is judged on the transistors by the output-peaking row, not by the model's damping.
