@@ -149,9 +149,9 @@ set pmos [sg13g2::sg13_hv_pmos_defaults]
 set nmos [sg13g2::sg13_hv_nmos_defaults]
 device pair_row sg13_hv_pmos [dict merge $pmos {w 25 l 1.5 nf 10 guard 0 doports 0}]
 device tail sg13_hv_pmos [dict merge $pmos {w 4 l 4 nf 10 guard 0 doports 0}]
-device mirror sg13_hv_pmos [dict merge $pmos {w 8 l 2 nf 2 guard 0 doports 0}]
+device mirror sg13_hv_pmos [dict merge $pmos {w 2.5 l 2 nf 4 guard 0 doports 0}]
 device load_mirror sg13_hv_nmos [dict merge $nmos {w 5 l 4 nf 10 guard 0 doports 0}]
-device gain_input sg13_hv_nmos [dict merge $nmos {w 8 l 4 nf 2 guard 0 doports 0}]
+device gain_input sg13_hv_nmos [dict merge $nmos {w 5.33 l 4 nf 1 guard 0 doports 0}]
 device feedforward sg13_hv_nmos [dict merge $nmos {w 10 l 4 nf 6 guard 0 doports 0}]
 device gain_load sg13_hv_nmos [dict merge $nmos {w 4 l 4 nf 4 guard 0 doports 0}]
 device rm1 rppd [dict merge [sg13g2::rppd_defaults] {w 1 l 3 nx 3 bar 0 guard 0 doports 0}]
@@ -242,7 +242,7 @@ set gate_y 180.0
 set load_mirror_x 70.0
 set load_mirror_y [expr {$gate_y - 2.72}]
 set gain_input_x 98.0
-set gain_input_y [expr {$gate_y - 4.22}]
+set gain_input_y [expr {$gate_y - 2.885}]
 set feedforward_x 118.0
 set feedforward_y [expr {$gate_y - 5.22}]
 set gain_load_x 143.0
@@ -301,14 +301,14 @@ drop d1 [expr {$load_mirror_x - 15.0}] [expr {$load_mirror_y + 1.6}]
 drop d1 [expr {$load_mirror_x + 15.0}] $gate_y
 
 # MIN and MFF share the gate bus on v1
-strips_to_bus $gain_input_x 4 2 {0 2} [expr {$gain_input_y - 2.3}]
-strips_to_bus $gain_input_x 4 2 {1} [expr {$gain_input_y + 1.7}] [expr {$gain_input_x + 2.0}]
+strips_to_bus $gain_input_x 4 1 {0} [expr {$gain_input_y - 1.5}] [expr {$gain_input_x - 2.0}]
+strips_to_bus $gain_input_x 4 1 {1} [expr {$gain_input_y + 1.2}] [expr {$gain_input_x + 2.0}]
 strips_to_bus $feedforward_x 4 6 {0 2 4 6} [expr {$feedforward_y - 2.8}]
 strips_to_bus $feedforward_x 4 6 {1 3 5} [expr {$feedforward_y + 2.2}]
-gates_to_bus $gain_input_x $gain_input_y 4 8 2 {0 1} 1 [expr {$gain_input_x - 2.5}] [expr {$feedforward_x + 11.3}]
+gates_to_bus $gain_input_x $gain_input_y 4 5.33 1 {0} 1 [expr {$gain_input_x - 2.5}] [expr {$feedforward_x + 11.3}]
 gates_to_bus $feedforward_x $feedforward_y 4 10 6 {0 1 2 3 4 5} 1 [expr {$gain_input_x - 2.5}] [expr {$feedforward_x + 11.3}]
-drop vss [expr {$gain_input_x - 2.0}] [expr {$gain_input_y - 2.3}]
-drop pg [expr {$gain_input_x + 2.0}] [expr {$gain_input_y + 1.7}]
+drop vss [expr {$gain_input_x - 2.0}] [expr {$gain_input_y - 1.5}]
+drop pg [expr {$gain_input_x + 2.0}] [expr {$gain_input_y + 1.2}]
 drop vss [expr {$feedforward_x - 10.0}] [expr {$feedforward_y - 2.8}]
 drop vout [expr {$feedforward_x + 4.0}] [expr {$feedforward_y + 2.2}]
 drop v1 [expr {$feedforward_x - 4.0}] $gate_y
@@ -327,7 +327,7 @@ ring_tap [expr {$feedforward_x - 10.0}] 183.0
 # PMOS BAND (N-well on vin)
 set pmos_y 203.0
 set tail_x 70.0
-set mirror_x 102.0
+set mirror_x 100.0
 place tail $tail_x $pmos_y
 place mirror $mirror_x $pmos_y
 ring 44.0 196.5 108.0 209.5 ntap
@@ -340,16 +340,16 @@ drop vin [expr {$tail_x + 19.0}] [expr {$pmos_y - 1.0}]
 drop tail [expr {$tail_x + 17.0}] [expr {$pmos_y + 1.0}]
 drop pbias [expr {$tail_x + 13.0}] [pad_y $pmos_y 4 -1]
 
-# gain-stage mirror, strips on pg, vin and v2, both gates on pg
-strips_to_bus $mirror_x 2 2 {0} [expr {$pmos_y + 2.0}] [expr {$mirror_x - 5.0}]
-strips_to_bus $mirror_x 2 2 {1} [expr {$pmos_y - 2.0}] [expr {$mirror_x + 4.0}]
-strips_to_bus $mirror_x 2 2 {2} [expr {$pmos_y + 0.5}] [expr {$mirror_x + 5.5}]
-set diode_x [strip_x $mirror_x 2 2 0]
-gates_to_bus $mirror_x $pmos_y 2 8 2 {0 1} 1 [expr {$diode_x - 0.3}]
-vertical m3 $diode_x [expr {$pmos_y + 2.0}] [pad_y $pmos_y 8 1] 0.6
-drop vin [expr {$mirror_x + 4.0}] [expr {$pmos_y - 2.0}]
-drop v2 [expr {$mirror_x + 5.5}] [expr {$pmos_y + 0.5}]
-drop pg [expr {$mirror_x - 5.0}] [expr {$pmos_y + 2.0}]
+# gain-stage mirror 1:3, the diode finger on strip 0, strips 1 and 3 on vin, 2 and 4 on v2
+strips_to_bus $mirror_x 2 4 {1 3} [expr {$pmos_y - 0.7}] [expr {$mirror_x + 4.0}]
+strips_to_bus $mirror_x 2 4 {2 4} [expr {$pmos_y + 0.2}] [expr {$mirror_x + 5.5}]
+set diode_x [strip_x $mirror_x 2 4 0]
+via 2 $diode_x $pmos_y
+gates_to_bus $mirror_x $pmos_y 2 2.5 4 {0 1 2 3} 1 [expr {$mirror_x - 6.3}]
+vertical m3 $diode_x [expr {$pmos_y - 0.3}] [pad_y $pmos_y 2.5 1] 0.6
+drop vin [expr {$mirror_x + 4.0}] [expr {$pmos_y - 0.7}]
+drop v2 [expr {$mirror_x + 5.5}] [expr {$pmos_y + 0.2}]
+drop pg [expr {$mirror_x - 6.0}] [pad_y $pmos_y 2.5 1]
 
 # well ring to vin
 ring_tap [expr {$tail_x + 19.0}] 196.5
