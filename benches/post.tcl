@@ -130,6 +130,41 @@ proc bench_short_circuit {} {
     settle_figure $vout $opened release_settle_us
 }
 
+# The overload current is the supply's mean over the window that ends as rover starts to fall. The
+# release is judged from the start of the falling edge to the end of the record.
+proc bench_overload {} {
+    set vout [waveform vout.txt]
+    set current [waveform supply_current.txt]
+    set released [expr {[param overload_at] + [param edge] + [param overload_length]}]
+    figure overload_current_ma [expr {-1e3 * [measure::average $current [expr {$released - [param hold_window]}] $released]}]
+    figure release_vout_max_v [measure::maximum $vout $released [lindex $vout end 0]]
+    settle_figure $vout $released release_settle_us
+}
+
+# The overload must hold vout well under its target before the step, or the step would read the
+# regulating loop. The step goes on and off, and the worse response of the two counts.
+proc bench_limit_loop {} {
+    set vout [waveform vout.txt]
+    set on [param step_on]
+    set off [param step_off]
+    set window [param settle_window]
+    set held [measure::average $vout [expr {$on - $window}] $on]
+    if {$held > 0.95 * [param target]} {
+        error "vout is $held V before the step, so the regulator is not in the current limit"
+    }
+    figure held_vout_v $held
+
+    set overshoot 0.0
+    set lobes 0
+    foreach {from to} [list $on $off $off [lindex $vout end 0]] {
+        set response [measure::step_response $vout $from $to $window]
+        set overshoot [expr {max($overshoot, [dict get $response overshoot_pct])}]
+        set lobes [expr {max($lobes, [dict get $response lobes])}]
+    }
+    figure overshoot_pct $overshoot
+    figure ring_lobes $lobes
+}
+
 proc regulation_error_pct {vout time} {
     expr {100 * abs([measure::value_at $vout $time] - 1.2) / 1.2}
 }

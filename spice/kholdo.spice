@@ -18,6 +18,7 @@ xswitches v1 v2 vin vss atest v1_low pass hold_b tsel tsel_b kholdo_test_switche
 * REGULATOR
 xbias vin vss off off_b pbias nbias kholdo_bias
 xcore vin vss pbias nbias vref fb v1 v2 vout kholdo_core
+xfloor vin vss pbias v1_low v1 kholdo_v1_floor
 xpass vin v2 vout sense kholdo_pass
 xlimit vin vss pbias nbias sense v2 kholdo_current_limit
 xdivider vout tap vss kholdo_divider

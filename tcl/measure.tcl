@@ -294,6 +294,52 @@ proc measure::settling {table start target accuracy tolerance flat_window} {
     expr {$last_out - $start}
 }
 
+# Response to a step that starts at start, judged up to end. The change runs from the value at start
+# to the final value, the average over the last settle_window before end, which must be flat within
+# a tenth of the change. The overshoot is the largest excursion past the final value in percent of
+# the change, and zero for a response that never passes it. After the response first reaches its
+# final value, every excursion between two crossings of it that goes further than a tenth of the
+# change is a lobe.
+proc measure::step_response {table start end settle_window} {
+    set initial [value_at $table $start]
+    set final [average $table [expr {$end - $settle_window}] $end]
+    set change [expr {$final - $initial}]
+    if {abs($change) <= 1e-9 * abs($initial)} {
+        error "measure: no change between $start and $end s"
+    }
+    set spread [expr {[maximum $table [expr {$end - $settle_window}] $end] - [minimum $table [expr {$end - $settle_window}] $end]}]
+    if {$spread > 0.1 * abs($change)} {
+        error "measure: the response still moves by $spread over the last $settle_window s, against a change of $change"
+    }
+
+    set overshoot 0.0
+    set lobes 0
+    set reached 0
+    set side 0
+    set peak 0.0
+    foreach point [window $table $start $end] {
+        set excursion [expr {([lindex $point 1] - $final) / $change}]
+        set overshoot [expr {max($overshoot, $excursion)}]
+        if {!$reached} {
+            if {$excursion >= 0.0} {
+                set reached 1
+                set side 1
+                set peak $excursion
+            }
+            continue
+        }
+        set now [expr {$excursion > 0.0 ? 1 : ($excursion < 0.0 ? -1 : $side)}]
+        if {$now != $side} {
+            if {$peak > 0.1} { incr lobes }
+            set side $now
+            set peak 0.0
+        }
+        set peak [expr {max($peak, abs($excursion))}]
+    }
+    if {$reached && $peak > 0.1} { incr lobes }
+    dict create change $change overshoot_pct [expr {100.0 * $overshoot}] lobes $lobes
+}
+
 # Root mean square over a band from a spectral density table of {frequency density}, trapezoids
 # on the power density.
 proc measure::integrated_noise {table from to} {

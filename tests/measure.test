@@ -298,6 +298,70 @@ test settling-4 {an output still moving at the end is refused} -body {
     measure::settling [exponential 20e-6 60e-6] 5e-6 1.2 0.5 0.01 10e-6
 } -returnCodes error -match glob -result {*moves by*}
 
+# STEP RESPONSE
+
+# Unit second-order step of damping zeta and 1 MHz natural frequency, scaled by change from level
+# 0.6 at 1 us, sampled every 10 ns to 20 us. Its excursions past the final value are
+# exp(-k pi zeta / sqrt(1 - zeta^2)): 37.2, 13.9 and 5.2% at zeta 0.3, and 16.3 and 2.7% at 0.5.
+proc second_order {zeta change} {
+    set wn [expr {2 * acos(-1) * 1e6}]
+    set wd [expr {$wn * sqrt(1 - $zeta ** 2)}]
+    set wave {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 10e-9}]
+        set y 0.0
+        if {$t > 1e-6} {
+            set s [expr {$t - 1e-6}]
+            set y [expr {1 - exp(-$zeta * $wn * $s) / sqrt(1 - $zeta ** 2) * sin($wd * $s + acos($zeta))}]
+        }
+        lappend wave [list $t [expr {0.6 + $change * $y}]]
+    }
+    return $wave
+}
+
+proc first_peak {zeta} {
+    expr {100 * exp(-acos(-1) * $zeta / sqrt(1 - $zeta ** 2))}
+}
+
+test step_response-1 {a rising step at damping 0.3 overshoots by its closed form and rings in two lobes} -body {
+    set response [measure::step_response [second_order 0.3 0.02] 1e-6 20e-6 2e-6]
+    list [near [dict get $response overshoot_pct] [first_peak 0.3] 0.1] [dict get $response lobes] \
+        [near [dict get $response change] 0.02 1e-6]
+} -result {1 2 1}
+
+test step_response-2 {the same step falling gives the same overshoot and lobes} -body {
+    set response [measure::step_response [second_order 0.3 -0.02] 1e-6 20e-6 2e-6]
+    list [near [dict get $response overshoot_pct] [first_peak 0.3] 0.1] [dict get $response lobes] \
+        [near [dict get $response change] -0.02 1e-6]
+} -result {1 2 1}
+
+test step_response-3 {at damping 0.5 the overshoot is 16.3% in one lobe} -body {
+    set response [measure::step_response [second_order 0.5 -0.02] 1e-6 20e-6 2e-6]
+    list [format %.1f [dict get $response overshoot_pct]] [dict get $response lobes]
+} -result {16.3 1}
+
+test step_response-4 {an exponential never passes its final value} -body {
+    set wave {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 10e-9}]
+        lappend wave [list $t [expr {$t < 1e-6 ? 0.6 : 0.6 - 0.02 * (1 - exp(-($t - 1e-6) / 0.5e-6))}]]
+    }
+    set response [measure::step_response $wave 1e-6 20e-6 2e-6]
+    list [dict get $response overshoot_pct] [dict get $response lobes]
+} -result {0.0 0}
+
+test step_response-5 {a waveform with no step fails} -body {
+    measure::step_response [second_order 0.3 0.0] 1e-6 20e-6 2e-6
+} -returnCodes error -match glob -result {*no change*}
+
+test step_response-6 {a response still ringing at the end fails} -body {
+    measure::step_response [second_order 0.02 0.02] 1e-6 20e-6 2e-6
+} -returnCodes error -match glob -result {*still moves*}
+
+test step_response-7 {a window outside the record fails} -body {
+    measure::step_response [second_order 0.3 0.02] 1e-6 30e-6 2e-6
+} -returnCodes error -match glob -result {*not inside the waveform*}
+
 test noise-1 {white density integrates to density times the root of the band} -body {
     set spectrum {}
     for {set k 0} {$k <= 160} {incr k} {

@@ -363,6 +363,121 @@ test short_circuit-8 {an output that never comes back gives no settling} -body {
     list [figure_of $output release_settle_us] [string match "*rests at 0.0*, not within 2.0% of 1.2*" $output]
 } -result {{no release_settle_us} 1}
 
+# An overload from 30 to 61 us with 1 us edges that draws 15 mA from the supply and holds vout at
+# 1.0 V. From the start of the removal vout comes back as 1.2 + 0.1 exp(-t / 1 us), which peaks at
+# 1.3 V and comes within 1% after 1 us times ln(0.1 / 0.012), or 2.12 us. A change sets a waveform
+# to a level between two times in us.
+proc overload_run {name {changes {}}} {
+    set current "time i(vsupply)\n"
+    set output "time v(vout)\n"
+    for {set k 0} {$k <= 2100} {incr k} {
+        set us [expr {$k * 0.05}]
+        if {$us < 30 || $us >= 61} {
+            set drawn -5e-3
+        } else {
+            set drawn -15e-3
+        }
+        if {$us < 30} {
+            set vout 1.2
+        } elseif {$us < 61} {
+            set vout 1.0
+        } else {
+            set vout [expr {1.2 + 0.1 * exp(-($us - 61))}]
+        }
+        foreach {wave value} $changes {
+            lassign $value from to level
+            if {$us >= $from && $us < $to} { set $wave $level }
+        }
+        append current [format "%.10e %.10e\n" [expr {$us * 1e-6}] $drawn]
+        append output [format "%.10e %.10e\n" [expr {$us * 1e-6}] $vout]
+    }
+    run_folder $name [dict create run.sp "* overload\n.param target=1.2 iload=5m rover=50 edge=1u overload_at=30u overload_length=30u\n.param flat_window=10u hold_window=5u\n" \
+        run.log $::normal_log supply_current.txt $current vout.txt $output]
+}
+
+test overload-1 {an overload of 15 mA reads 15 mA, and the release its peak and settling} -body {
+    set output [post [overload_run overload_good] overload]
+    list [format %.2f [figure_of $output overload_current_ma]] [format %.3f [figure_of $output release_vout_max_v]] \
+        [expr {abs([figure_of $output release_settle_us] - log(0.1 / 0.012)) < 0.06}]
+} -result {15.00 1.300 1}
+
+test overload-2 {twice the current and a peak of 1.4 V after the release are read as such} -body {
+    set output [post [overload_run overload_double {drawn {30 61 -30e-3} vout {63 63.5 1.4}}] overload]
+    list [format %.2f [figure_of $output overload_current_ma]] [figure_of $output release_vout_max_v] \
+        [expr {[figure_of $output release_settle_us] > 2.4}]
+} -result {30.00 1.4 1}
+
+test overload-3 {a peak before the release, and the current before the hold window, do not count} -body {
+    set output [post [overload_run overload_early {vout {31 32 1.5} drawn {31 55 -40e-3}}] overload]
+    list [format %.2f [figure_of $output overload_current_ma]] [format %.3f [figure_of $output release_vout_max_v]]
+} -result {15.00 1.300}
+
+test overload-4 {a missing current table gives no figure} -body {
+    set dir [overload_run overload_missing]
+    file delete [file join $dir supply_current.txt]
+    set output [post $dir overload]
+    list [figure_of $output overload_current_ma] [figure_of $output release_vout_max_v] [regexp {no table .*supply_current.txt} $output]
+} -result {{no overload_current_ma} {no release_vout_max_v} 1}
+
+test overload-5 {a garbled output table gives no figure} -body {
+    set dir [overload_run overload_garbled]
+    set channel [open [file join $dir vout.txt] a]
+    puts $channel "1.1e-4 1.2x"
+    close $channel
+    figure_of [post $dir overload] release_vout_max_v
+} -result {no release_vout_max_v}
+
+test overload-6 {an output that stays low after the release gives no settling} -body {
+    set output [post [overload_run overload_stuck {vout {61 105.1 1.0}}] overload]
+    list [figure_of $output release_settle_us] [string match "*rests at 1.0*, not within 2.0% of 1.2*" $output]
+} -result {{no release_settle_us} 1}
+
+# The regulator held at 0.6 V in the limit. The 0.5 mA step goes on at 20 us and off at 32 us, and
+# vout answers each edge with a second-order step of 1 MHz whose damping is given for each edge.
+# At damping 0.3 it overshoots by 37.2% in two lobes, at 0.5 by 16.3% in one.
+proc limit_run {name on_zeta off_zeta {held 0.6}} {
+    set wn [expr {2 * acos(-1) * 1e6}]
+    set output "time v(vout)\n"
+    for {set k 0} {$k <= 4400} {incr k} {
+        set us [expr {$k * 0.01}]
+        set vout $held
+        foreach {edge zeta change} [list 20 $on_zeta -0.02 32 $off_zeta 0.02] {
+            if {$us <= $edge} continue
+            set s [expr {($us - $edge) * 1e-6}]
+            set wd [expr {$wn * sqrt(1 - $zeta ** 2)}]
+            set y [expr {1 - exp(-$zeta * $wn * $s) / sqrt(1 - $zeta ** 2) * sin($wd * $s + acos($zeta))}]
+            set vout [expr {$vout + $change * $y}]
+        }
+        append output [format "%.10e %.10e\n" [expr {$us * 1e-6}] $vout]
+    }
+    run_folder $name [dict create run.sp "* limit loop\n.param target=1.2 iload=5m rover=50 step=0.5m edge=100n\n.param step_on=20u step_off=32u settle_window=2u\n" \
+        run.log $::normal_log vout.txt $output]
+}
+
+test limit_loop-1 {the worse edge counts, whether it is the step on or the step off} -body {
+    set first [post [limit_run limit_on_worse 0.3 0.5] limit_loop]
+    set second [post [limit_run limit_off_worse 0.5 0.3] limit_loop]
+    lmap output [list $first $second] {
+        list [format %.1f [figure_of $output overshoot_pct]] [figure_of $output ring_lobes]
+    }
+} -result {{37.2 2} {37.2 2}}
+
+test limit_loop-2 {two well damped edges give one lobe and the larger of two overshoots} -body {
+    set output [post [limit_run limit_damped 0.5 0.7] limit_loop]
+    list [format %.1f [figure_of $output overshoot_pct]] [figure_of $output ring_lobes] [figure_of $output held_vout_v]
+} -result {16.3 1 0.6}
+
+test limit_loop-3 {a regulator that is not held in the limit gives no figure} -body {
+    set output [post [limit_run limit_regulating 0.5 0.5 1.2] limit_loop]
+    list [figure_of $output overshoot_pct] [string match "*not in the current limit*" $output]
+} -result {{no overshoot_pct} 1}
+
+test limit_loop-4 {a missing output table gives no figure} -body {
+    set dir [limit_run limit_missing 0.5 0.5]
+    file delete [file join $dir vout.txt]
+    figure_of [post $dir limit_loop] ring_lobes
+} -result {no ring_lobes}
+
 # TRANSIENT FALLBACK
 # Every bench of the configuration with a deck runs post.tcl under its own name, and its post
 # refuses a run whose log shows the fallback. The compensation bench checks its own runs.
