@@ -14,6 +14,7 @@ C {ipin.sym} -160 -380 0 0 {name=p3 lab=pbias}
 C {ipin.sym} -160 -350 0 0 {name=p4 lab=nbias}
 C {iopin.sym} -160 -320 0 0 {name=p5 lab=sense}
 C {iopin.sym} -160 -290 0 0 {name=p6 lab=v2}
+C {opin.sym} -160 -260 0 0 {name=p7 lab=excess}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MSENSE_DIODE l=1u w=320u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sense}

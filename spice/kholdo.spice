@@ -18,9 +18,9 @@ xswitches v1 v2 vin vss atest v1_low pass hold_b tsel tsel_b kholdo_test_switche
 * REGULATOR
 xbias vin vss off off_b pbias nbias kholdo_bias
 xcore vin vss pbias nbias vref fb v1 v2 vout kholdo_core
-xfloor vin vss pbias v1_low v1 kholdo_v1_floor
+xfloor vin vss pbias v1_low excess v1 kholdo_v1_floor
 xpass vin v2 vout sense kholdo_pass
-xlimit vin vss pbias nbias sense v2 kholdo_current_limit
+xlimit vin vss pbias nbias sense v2 excess kholdo_current_limit
 xdivider vout tap vss kholdo_divider
 xsoft_start vin vss hold hold_b tap vout kholdo_soft_start
 
@@ -32,6 +32,7 @@ cwire_v2 v2 vss 40f
 cwire_vout vout vss 100f
 cwire_tap tap vss 10f
 cwire_sense sense vss 20f
+cwire_excess excess vss 20f
 cwire_low_vin low_vin vss 10f
 cwire_under_pass under_pass vss 10f
 cwire_hold hold vss 20f

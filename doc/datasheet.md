@@ -151,6 +151,10 @@ The conditions of each row are those of its bench:
 |---|---|
 | brown_out_overshoot, brown_out_settling | en high, vin dips from 3.6 V to 1.8, 1.5 and 1.0 V for 20 us with 2 us edges, no load and 240 ohm; highest vout, and settling after vin is back |
 | short_circuit_limit_low, short_circuit_limit_high, short_circuit_release_overshoot, short_circuit_release_settling | vout to vss through 1 ohm for 100 us at vin 3.6 V, then released; mean current over the last 30 us, highest vout and settling after the release |
+| overload_release_overshoot, overload_release_settling | 240 ohm with 50 or 100 ohm switched in beside it for 30 us and removed, 1 us edges; highest vout, and settling after the removal starts |
+| overload_release_overshoot_fast, overload_release_settling_fast | the same overload removed with 100 ns edges (stretch) |
+| load_release_overshoot, load_release_settling | 150 ohm (8 mA, under the limit) switched in and removed to no load with 100 ns edges (stretch) |
+| limit_loop_overshoot, limit_loop_ring_lobes | 50 ohm beside 240 ohm from enable, so the current limit holds the output, and a 0.5 mA step on and off with 100 ns edges; overshoot past the final change in percent of it, and excursions over a tenth of it |
 | lockout_rising, lockout_hysteresis, lockout_pass_level_low, lockout_pass_level_high, lockout_held_levels | the lockout with the bias alone, vin swept at 0.2 V per 100 us, and held at 0.6, 1.0, 1.3, 2.0 and 3.6 V after ramps and falls |
 | output_noise | .noise from the reference source, integrated from 10 Hz to 100 kHz, 5 mA |
 | phase_margin, phase_margin_no_load | .ac with Tian's probe in the tap to fb tie, at 0.1 and 5 mA, and at no load |
