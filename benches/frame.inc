@@ -38,7 +38,7 @@ rmeter atest 0 100meg
 * off or unpowered clears regulating_hint.
 .if (regulating_hint)
 .nodeset v(xdut.off)=0 v(xdut.off_b)={vin_start} v(xdut.hold)=0 v(xdut.hold_b)={vin_start}
-+ v(xdut.low_vin)=0 v(xdut.under_pass)=0 v(xdut.en_h)={vin_start} v(xdut.en_hb)=0
++ v(xdut.low_vin)=0 v(xdut.under_pass)=0 v(xdut.v1_low)=0 v(xdut.en_h)={vin_start} v(xdut.en_hb)=0
 + v(xdut.pbias)={vin_start-1} v(xdut.nbias)=0.8 v(xdut.v1)=0.8 v(xdut.v2)={vin_start-1} v(vout)=1.2 v(tap)=0.6
 .endif
 

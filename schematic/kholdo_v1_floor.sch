@@ -41,12 +41,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l18 lab=replica}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=vss}
 T {finger of the gain-stage input at a twentieth of its W/L} 40 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MFOLLOWER l=1u w=40u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MFOLLOWER l=1u w=44u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l21 lab=supply}
 C {lab_pin.sym} 380 0 0 0 {name=l22 lab=gate}
 C {lab_pin.sym} 420 30 0 0 {name=l23 lab=v1}
 C {lab_pin.sym} 420 0 0 0 {name=l24 lab=vss}
-T {20 fingers: sources the input stage's full sink near the replica's level} 440 -50 0 0 0.2 0.2 {}
+T {22 fingers: sources the input stage's full sink near the replica's level} 440 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MSUPPLY l=1u w=60u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l25 lab=vin}
 C {lab_pin.sym} 1180 -200 0 0 {name=l26 lab=excess}

@@ -18,11 +18,14 @@ xswitches v1 v2 vin vss atest v1_low pass hold_b tsel tsel_b kholdo_test_switche
 * REGULATOR
 xbias vin vss off off_b pbias nbias kholdo_bias
 xcore vin vss pbias nbias vref fb v1 v2 vout kholdo_core
-xfloor vin vss pbias v1_low excess v1 kholdo_v1_floor
 xpass vin v2 vout sense kholdo_pass
 xlimit vin vss pbias nbias sense v2 excess kholdo_current_limit
 xdivider vout tap vss kholdo_divider
 xsoft_start vin vss hold hold_b tap vout kholdo_soft_start
+
+* V1 FLOOR
+* Placed last here and in the configuration's cell lists, so every other block keeps its mismatch draws.
+xfloor vin vss pbias v1_low excess v1 kholdo_v1_floor
 
 * ESTIMATED WIRE LOADS
 * Nets between the core and the blocks around it; the core's own nets are loaded inside it.
