@@ -21,6 +21,5 @@ set wr_vecnames
 option method=gear reltol=1e-4
 tran 2n 44u 0 10n
 wrdata vout.txt v(vout)
-wrdata supply_current.txt i(vsupply)
 .endc
 .end

@@ -146,8 +146,8 @@ Pass on puts vin on vout, so the mode logic admits it only while vin is under th
 - The compensation network was found by a sweep of the loop bench, since the no-load placement of the pole-zero script asks for a Cm2 that breaks the undershoot row. The script checks the chosen network at every corner (see `doc/compensation.md`).
 - A soft start, added after the first circuit overshot at enable, injects a decaying current into tap at enable and on a fast vin ramp. An arming latch lets the vin ramp start it only until regulation is first reached after power-up or power down, so a vin step while regulating leaves it alone. An output discharge switch holds vout low in power down.
 - The under-voltage lockout (`kholdo_uvlo`) compares an rhigh divider of vin with vref in two NMOS-input comparators. Below about 1.91 V rising and 1.85 V falling it puts the switches and the soft start in their power-down state with the bias left on, so every return of vin is the enable start. Its second detector admits pass on only under about 1.4 V. Each output reads vin low whenever its comparator has no current, which is the case below about 1 V and in power down.
-- The current limit (`kholdo_current_limit`) mirrors a sense finger of the pass device (1:80) against a bias copy and lifts v2 with the excess, at 13 to 22 mA. When a short opens, Cm1 and Cm2 carry the output's jump onto v1 and v2, so the output returns to 1.2 V without overshoot.
-- The v1 floor (`kholdo_v1_floor`) keeps the first stage from winding up while the current limit holds the output. An NMOS follower holds v1 about 0.1 V under its working level, with its gate set by a diode stack of one follower finger on a replica of the gain-stage input, so the floor follows the gain stage over the corners. The follower's drain is fed by a mirror of the current limit's excess, so the floor draws nothing until the limit acts, and it is turned off while v1_low ties v1 to vss. Its replica stack draws 0.2 uA from a tenth of a bias unit.
+- The current limit (`kholdo_current_limit`) mirrors a sense finger of the pass device (1:80) against a bias copy and lifts v2 with the excess, at 12 to 21 mA. When a short opens, Cm1 and Cm2 carry the output's jump onto v1 and v2, so the output returns to 1.2 V without overshoot.
+- The v1 floor (`kholdo_v1_floor`) keeps the first stage from winding up while the current limit holds the output. An NMOS follower holds v1 0.06 to 0.12 V under its working level, with its gate set by a diode stack of one follower finger on a replica of the gain-stage input, so the floor follows the gain stage over the corners. The follower's drain is fed by a mirror of the current limit's excess, so the floor draws nothing until the limit acts, and it is turned off while v1_low ties v1 to vss. Its replica stack draws 0.2 uA from a tenth of a bias unit. With v1 at the floor the gain stage still sources some current onto v2, which lowers the current limit by about 9%.
 - The mode logic drives two signals: off takes the bias down (en low or power down), and hold, which also follows the lockout, drives the switches' v2-to-vin device, v1 to vss and the soft start.
 - kholdo_core is drawn by `layout/kholdo_core.tcl` in Magic with the kit's device procedures and explicit wires (196 um by 277.5 um, 92 devices with dummies), and every row of `signoff/kholdo.toml` simulates its extracted netlist. The input pair is a crossed common centroid in its own well, the load mirror is interdigitated, and Cm1 and Cm2 are 25 and 7 MIM units of 30 um with the bottom plate on vout. `signoff/kholdo_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the undershoot row). Our own script in `rules/` measures LU.b and the wide-metal spacing rules on the GDS.
 

@@ -10,7 +10,7 @@ KHOLDO is a linear regulator for the biopotential front end of a wrist-worn moni
 - Undershoot of 138 mV or less for a 0.1 to 5 mA step in 1 us, at every corner
 - Soft start at enable and on fast input ramps, output discharge in power down
 - Under-voltage lockout at about 1.91 V rising with 60 mV of hysteresis, so every return of the input is a soft start
-- Current limit of 13 to 22 mA, and pass on admitted only with the input under about 1.4 V
+- Current limit of 12 to 21 mA, and pass on admitted only with the input under about 1.4 V
 - Test modes through a 4-wire serial register on a 1.2 V digital supply
 - Verilog-A model, fitted from block simulations at each corner, for records too long for transistor simulation
 
