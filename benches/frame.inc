@@ -36,10 +36,13 @@ rmeter atest 0 100meg
 * The operating point gets a hint of the regulating state, since without it the solution of the whole
 * regulator fails at some corners and falls back to ngspice's transient search. A bench that starts
 * off or unpowered clears regulating_hint.
+* Of the slew boost only the coupled node is hinted, since hints on its gate stack made the
+* solution fail at slow_cold.
 .if (regulating_hint)
 .nodeset v(xdut.off)=0 v(xdut.off_b)={vin_start} v(xdut.hold)=0 v(xdut.hold_b)={vin_start}
 + v(xdut.low_vin)=0 v(xdut.under_pass)=0 v(xdut.en_h)={vin_start} v(xdut.en_hb)=0
 + v(xdut.pbias)={vin_start-1} v(xdut.nbias)=0.8 v(xdut.v1)=0.8 v(xdut.v2)={vin_start-1} v(vout)=1.2 v(tap)=0.6
++ v(xdut.xslew_boost.coupled)=0.5
 .endif
 
 * LOAD

@@ -168,10 +168,9 @@ with later work names its entry in ``signoff/pending``.
        because the gain stage sinks about 8 uA into about 15 pF on v2, so the
        pass device turns off and the feed-forward, divider and load
        discharge the 100 pF. The wound-up loop then overshoots. The repair,
-       v2 tracking vin for 2 us edges, is P2 and comes with the loop's
-       rework.
-     - pending entry ``line_edges_2us`` (see P2); line-step rows with 5 us
-       edges (``line_step_low``, ``line_step_high``)
+       v2 tracking vin for 2 us edges, is P2.
+     - line-step rows with 5 us and 2 us edges (``line_step_low``,
+       ``line_step_high``), 1 us as stretch rows (see P2)
    * - F3
      - At 5 mA, vin held at 1.3 V and raised to 3.6 V in 10 us: the wound-up
        loop lets vout reach 1.54 V at tt and 1.63 V at slow_cold.
@@ -275,9 +274,14 @@ with later work names its entry in ``signoff/pending``.
      - Regulating, vin 3.6 to 2.0 V and back with 2 us edges swings vout from
        0.65 to 1.56 V at slow_cold.
      - serious
-     - Open. v2 cannot follow a falling vin (see F2). The repair changes the
-       loop and comes with the 90 uA current target.
-     - pending entry ``line_edges_2us``
+     - Slew boost ``kholdo_slew_boost`` outside the core. An 11 pF capacitor
+       from vin drives the source of a common-gate NMOS on v2, whose gate
+       sits on a replica diode stack, so it rests at about 40 nA and sinks
+       the capacitor's current as soon as vin falls. A diode clamps the
+       coupled node while vin rises. The loop and the current limit are
+       unchanged.
+     - ``line_step_low`` and ``line_step_high`` with 5 us and 2 us edges;
+       stretch rows ``line_step_low_1us`` and ``line_step_high_1us``
    * - P3
      - Pass on written at vin 3.6 V puts 3.60 V on vout within 50 ns.
      - serious

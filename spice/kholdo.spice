@@ -22,6 +22,7 @@ xpass vin v2 vout sense kholdo_pass
 xlimit vin vss pbias nbias sense v2 kholdo_current_limit
 xdivider vout tap vss kholdo_divider
 xsoft_start vin vss hold hold_b tap vout kholdo_soft_start
+xslew_boost vin vss pbias off v2 kholdo_slew_boost
 
 * ESTIMATED WIRE LOADS
 * Nets between the core and the blocks around it; the core's own nets are loaded inside it.

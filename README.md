@@ -76,7 +76,7 @@ KHOLDO is a 1.2 V capless low-noise LDO on IHP SG13G2. Its datasheet is [doc/dat
 
 The table comes from `signoff run signoff/kholdo.toml` on this revision, which ends with SIGNOFF PASS, and is written into this file and the datasheet by `make datasheet`. Minimum and maximum are over the corners that each row runs at, and typical is tt. The simulated column is read from each run folder's netlist: "extracted core" means that kholdo_core was its extracted layout (capacitance only) and every other block its leaf schematic with the kit's junction areas and estimated wire loads, and "schematic" that no block was extracted. Signoff's own table marks the regulator's rows "met on the schematic" because the other blocks are schematic. The model rows compare the Verilog-A model, fitted from the extracted core with its ports held, with the transistors.
 
-The drawn core's own configuration, `signoff run signoff/kholdo_core.toml`, also ends with SIGNOFF PASS: DRC, LVS, extraction and its load step (78.4 to 137.2 mV, limit 250 mV). The five planted faults are caught: the soft start's timing capacitor tied straight to vin fails `line_step_low`, the bias resistor drawn twice as long fails `undershoot` (291 and 295 mV at slow_cold and slow_hot) and moves the model's undershoot to 284 mV at slow_hot, Cm2 wired to v1 in the layout script fails LVS, a key bit flipped in the register fails `logic_bench`, and the register's mode code left out of reset fails `logic_reset`. What is not built yet is listed in `signoff/pending`, which CI prints: the drawn blocks other than the core and their configuration, the macro, the repair of 2 us line edges, the 90 uA current target, the core's v2 route, the model's noise and supply views and the datasheet's user parameters.
+The drawn core's own configuration, `signoff run signoff/kholdo_core.toml`, also ends with SIGNOFF PASS: DRC, LVS, extraction and its load step (78.4 to 137.2 mV, limit 250 mV). The five planted faults are caught: the soft start's timing capacitor tied straight to vin fails `line_step_low`, the bias resistor drawn twice as long fails `undershoot` (291 and 295 mV at slow_cold and slow_hot) and moves the model's undershoot to 284 mV at slow_hot, Cm2 wired to v1 in the layout script fails LVS, a key bit flipped in the register fails `logic_bench`, and the register's mode code left out of reset fails `logic_reset`. What is not built yet is listed in `signoff/pending`, which CI prints: the drawn blocks other than the core and their configuration, the macro, the 90 uA current target, the core's v2 route, the model's noise and supply views and the datasheet's user parameters.
 
 ## Design
 
@@ -147,6 +147,7 @@ Pass on puts vin on vout, so the mode logic admits it only while vin is under th
 - A soft start, added after the first circuit overshot at enable, injects a decaying current into tap at enable and on a fast vin ramp. An arming latch lets the vin ramp start it only until regulation is first reached after power-up or power down, so a vin step while regulating leaves it alone. An output discharge switch holds vout low in power down.
 - The under-voltage lockout (`kholdo_uvlo`) compares an rhigh divider of vin with vref in two NMOS-input comparators. Below about 1.91 V rising and 1.85 V falling it puts the switches and the soft start in their power-down state with the bias left on, so every return of vin is the enable start. Its second detector admits pass on only under about 1.4 V. Each output reads vin low whenever its comparator has no current, which is the case below about 1 V and in power down.
 - The current limit (`kholdo_current_limit`) mirrors a sense finger of the pass device (1:80) against a bias copy and lifts v2 with the excess, at 13 to 22 mA. When a short opens, Cm1 and Cm2 carry the output's jump onto v1 and v2, so the output returns to 1.2 V without overshoot.
+- The slew boost (`kholdo_slew_boost`) pulls v2 down while vin falls, so the pass device's gate follows an edge of 2 us, which the gain stage's 8 uA sink alone cannot do. An 11 pF capacitor from vin drives the source of a common-gate NMOS on v2. Its gate sits on a replica diode stack fed with about 10 nA, so it rests at about 40 nA, which a PMOS copy returns to v2, and conducts as soon as vin starts to fall. A diode on the coupled node takes the capacitor's current while vin rises and returns the node to rest, and a switch holds it at vss in power down. The block adds about 0.1 uA to the quiescent current at tt.
 - The mode logic drives two signals: off takes the bias down (en low or power down), and hold, which also follows the lockout, drives the switches' v2-to-vin device, v1 to vss and the soft start.
 - kholdo_core is drawn by `layout/kholdo_core.tcl` in Magic with the kit's device procedures and explicit wires (196 um by 277.5 um, 92 devices with dummies), and every row of `signoff/kholdo.toml` simulates its extracted netlist. The input pair is a crossed common centroid in its own well, the load mirror is interdigitated, and Cm1 and Cm2 are 25 and 7 MIM units of 30 um with the bottom plate on vout. `signoff/kholdo_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the undershoot row). Our own script in `rules/` measures LU.b and the wide-metal spacing rules on the GDS.
 

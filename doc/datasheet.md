@@ -161,7 +161,7 @@ The conditions of each row are those of its bench:
 | output_accuracy | 5 mA at vin 2.0 and 3.6 V, 16 mismatch samples a corner, error from 1.2 V before trim |
 | quiescent_current | mean vin current without load, tt |
 | output_peaking | largest \|Zout\| 2 pi f CL from 1 kHz to 1 GHz with the loop closed |
-| line_step_low, line_step_high | vin stepping 2.0 to 3.6 V and back with 5 us edges while regulating, 0 and 5 mA |
+| line_step_low, line_step_high | vin stepping 2.0 to 3.6 V and back with 5 us and 2 us edges while regulating, 0 and 5 mA (1 us edges as stretch rows) |
 | power_up_overshoot | largest output during power-up ramps of 1 us, 100 us and 1 ms |
 | model_agreement, model_undershoot, model_phase_margin | the model bench, described under Behavioural model |
 
@@ -181,15 +181,17 @@ Each plot is written by `make plots` (`doc/plots.tcl`) from the run folders of t
 
 ## Line and load transients
 
-The line-step rows cover vin steps of 2.0 to 3.6 V and back with 5 us edges while regulating. Faster edges were run once on the schematic core before the layout and are given here as recorded (`signoff sim signoff/kholdo.toml line_step --corner tt,slow_cold --at iload=0,5e-3 --at edge=1e-6`):
+The line-step rows cover vin steps of 2.0 to 3.6 V and back with 5 us and 2 us edges while regulating, and 1 us edges as stretch rows. A falling vin needs v2 to fall with it, and at 0.8 V/us the gain stage's 8 uA sink is not enough, so the slew boost (`kholdo_slew_boost`) sinks the current of an 11 pF capacitor from vin out of v2 while vin falls. With 1 us edges the output stays within these ranges on the extracted core (`signoff sim signoff/kholdo.toml line_step --corner CORNER --at edge=1e-6 --at iload=0,5e-3`):
 
-| event | tt | slow_cold |
+| corner | 0 mA | 5 mA |
 |---|---|---|
-| vin 3.6 to 2.0 V in 1 us at 5 mA, lowest vout | 0.36 V | 0.15 V |
-| the same, highest vout after it | 1.44 V | |
-| vin 2.0 to 3.6 V in 1 us, vout range | 1.06 to 1.35 V | |
+| tt | 1.073 to 1.337 V | 1.088 to 1.324 V |
+| slow_cold | 1.063 to 1.349 V | 1.086 to 1.336 V |
+| slow_hot | 1.047 to 1.368 V | 1.063 to 1.353 V |
+| fast_cold | 1.095 to 1.312 V | 1.109 to 1.301 V |
+| fast_hot | 1.082 to 1.326 V | 1.094 to 1.312 V |
 
-A falling edge faster than about 5 us leaves v2 behind vin, because the gain stage sinks only about 8 uA into the 15 pF on v2, so the pass device turns off and the loop winds up. Keep vin edges at 5 us or slower while regulating. A dip below the lockout's falling threshold (about 1.85 V) is a brown-out: the regulator is held off with its bias on and restarts with the soft start when vin returns, as the brown-out rows show for dips to 1.8, 1.5 and 1.0 V with 2 us edges.
+The peak comes from the rising edge, where the gain stage must first swing v1 before it lifts v2. Keep vin edges at 2 us or slower while regulating. A dip below the lockout's falling threshold (about 1.85 V) is a brown-out: the regulator is held off with its bias on and restarts with the soft start when vin returns, as the brown-out rows show for dips to 1.8, 1.5 and 1.0 V with 2 us edges.
 
 The load step of the undershoot row also shows the output after the step and after its release (5 to 0.1 mA in 1 us), read from the load-step waveforms of the same sign-off run:
 
