@@ -22,6 +22,7 @@ xpass vin v2 vout sense kholdo_pass
 xlimit vin vss pbias nbias sense v2 excess kholdo_current_limit
 xdivider vout tap vss kholdo_divider
 xsoft_start vin vss hold hold_b tap vout kholdo_soft_start
+xslew_boost vin vss pbias off v2 kholdo_slew_boost
 
 * V1 FLOOR
 * Placed last here and in the configuration's cell lists, so every other block keeps its mismatch draws.
