@@ -35,7 +35,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l14 lab=gate}
 C {lab_pin.sym} 20 30 0 0 {name=l15 lab=replica}
 C {lab_pin.sym} 20 0 0 0 {name=l16 lab=vss}
 T {one finger of MFOLLOWER} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MREPLICA l=40u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MREPLICA l=60u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=replica}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=replica}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=vss}
