@@ -51,6 +51,9 @@ proc bench::operating_point {dir load} {
     set deck [prologue "operating point at $load A"]
     append deck "xdut vin 0 vout tap tap vref atest dvdd en pass_on atest_on power_down kholdo\n"
     append deck [surroundings $load]
+    append deck "* The no-load solution at slow_cold also needs the current limit's excess node at vin, a\n"
+    append deck "* hint that made the other regulator benches fail there, so only this deck carries it.\n"
+    append deck ".nodeset v(xdut.excess)={vin_start}\n"
     append deck ".control\nop\n"
     append deck [command::echo_lines {v1 v(xdut.v1) v2 v(xdut.v2) vout v(vout) tap v(tap)}]
     append deck ".endc\n.end\n"

@@ -35,15 +35,22 @@ proc measure::read_table {path columns} {
     if {[llength $rows] < 2} {
         error "measure: $path: fewer than two rows"
     }
+    # ngspice can write a breakpoint twice with the same time, and the first of the two rows is kept
     set previous -Inf
+    set kept {}
     foreach row $rows {
         set x [lindex $row 0]
-        if {$x <= $previous} {
-            error "measure: $path: the first column does not increase at $x"
+        if {$x == $previous} continue
+        if {$x < $previous} {
+            error "measure: $path: the first column decreases at $x"
         }
+        lappend kept $row
         set previous $x
     }
-    return $rows
+    if {[llength $kept] < 2} {
+        error "measure: $path: fewer than two rows"
+    }
+    return $kept
 }
 
 # COMPLEX ARITHMETIC

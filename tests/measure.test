@@ -101,9 +101,17 @@ test read_table-4 {a short line fails} -body {
     measure::read_table [write_file short.txt "x y y\n1 2 3\n2 4\n"] 3
 } -returnCodes error -match glob -result {*expected 3 columns, found 2*}
 
-test read_table-5 {a first column that does not increase fails} -body {
-    measure::read_table [write_file order.txt "1 2\n1 3\n"] 2
-} -returnCodes error -match glob -result {*does not increase*}
+test read_table-5 {a first column that decreases fails} -body {
+    measure::read_table [write_file order.txt "1 2\n2 3\n1.5 4\n"] 2
+} -returnCodes error -match glob -result {*decreases at 1.5}
+
+test read_table-6 {a repeated time point keeps its first row} -body {
+    measure::read_table [write_file repeat.txt "time v(vout)\n1e-6 1.1\n2e-6 1.2\n2e-6 1.25\n3e-6 1.3\n"] 2
+} -result {{1e-6 1.1} {2e-6 1.2} {3e-6 1.3}}
+
+test read_table-7 {a table of one repeated time point has fewer than two rows and fails} -body {
+    measure::read_table [write_file single.txt "1 2\n1 3\n"] 2
+} -returnCodes error -match glob -result {*fewer than two rows*}
 
 # COMPLEX ARITHMETIC
 

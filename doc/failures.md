@@ -195,3 +195,23 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Failed: the fault check of `bias_resistor_doubled` against `model_undershoot` counted no catch, because the model bench stopped at slow_cold and fast_cold (`signoff run signoff/kholdo.toml`, faults, extracted core). The regulating operating point at 5 mA did not converge, and once the bench read it from a transient, the fitted model's loop gain was zero at slow_cold.
 - Cause: the current limit is set by the bias. With the bias at a third, it limits near 5 mA at the cold corners, where the regulator settles at 1.187 V with v1 at 0.08 V, and a model fitted there has its input stage saturated.
 - Fix: the model bench reads the regulating state at the end of a run from enable into a resistive load, so it no longer depends on the whole regulator's operating point, and the fault is caught on the transistors' `undershoot` (291 mV at slow_cold, 295 mV at slow_hot, runs of the load_step bench on a patched copy). The model still follows it, to 284 mV at slow_hot (model bench on the patched copy).
+
+## v1 floor below the 1:3 gain stage
+- Failed: a floor fed from vin and set by a replica of the gain-stage input at 8u/16u sat 182 mV under v1's working level, and the output still reached 1.281 V on the release of a 100 ohm overload at slow_cold. At 8u/32u the rows passed, but the follower leaked about 0.1 uA into v1 in regulation, which put vout 1.2 to 1.5 mV low, raised the undershoot at slow_hot from 137.2 to 140.4 mV and stopped the model bench's fit at tt ("the curve never reaches 0.0", since the input stage's output conductance is only about 0.46 uS) (overload, load_step and model benches, extracted core with the 1:1 gain stage).
+- Cause: a follower on vin conducts a little at every level of v1, and v1 is a node of about 2 Mohm.
+- Fix: the follower's drain is fed by a mirror of the current limit's excess node, so it carries nothing until the limit acts.
+
+## Limit loop with a slow tail after the 1:3 mirror
+- Failed: with the 1:3 gain-stage mirror, the slew boost and the v1 floor together, a 0.5 mA step inside the 50 ohm overload dipped 7 mV past its final value and crept back over about 8 us, which the limit-loop bench read as 53.6% of overshoot at slow_cold, 26.5% at slow_hot and 24.6% at tt (`signoff run signoff/kholdo.toml`, extracted core). The floor alone had given under 0.012% with the 1:1 mirror.
+- Cause: the floor's replica (8u/40u) was sized at a twentieth of the old gain-stage input (16u/4u). Against the new input (5.33u/4u) it was a sixth, so v1 sat on the floor with the gain stage still sourcing several microamperes onto v2, and the main loop took part in the limit loop through Cm1.
+- Fix: the replica is 4u/60u, again a twentieth of the gain-stage input. The overshoot is then 0.80 to 2.97% with no ring lobe at the five corners, and the 100 ohm overload releases at 1.201 V at slow_cold instead of 1.237 V (limit_loop and overload benches).
+
+## Operating points and time steps with the v1 floor
+- Failed: node-set hints with fixed levels for the floor's gate (1.45 V) let the line step at tt and no load converge but broke the short-circuit and brown-out operating points at slow_cold. Without any hint the compensation bench's operating point at no load failed at tt. With a follower of 20 fingers the 1 ms power-up ramp at slow_cold stopped with "timestep too small" at 708.8 us (at the en level shifter's inverted input) as the pass-level detector switched.
+- Cause: not found. The same run passed with 1 Gohm added from the follower's drain to vin or to vss, and with 22 fingers, so the stop lies with the time-step control near that switching edge rather than with the circuit.
+- Fix: the node set hints v1_low at 0 V instead of the floor's own nodes, and the follower has 22 fingers. The floor cell is placed and listed last, because a cell in the middle of the netlist changed the mismatch draws of every block after it.
+
+## Quiescent current with the drawn core behind the schematic
+- Failed: the first quiescent run after the 1:3 mirror still read 94.05 uA at tt with every block as its schematic.
+- Cause: the core's schematic for a --schematic run is build/layout/kholdo_core.spice, which only `make all` rebuilds, and only the leaf netlists had been made.
+- Fix: none needed in the circuit. Runs after a change to a core leaf start from `make all`.
