@@ -4,15 +4,19 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. They worked concrete cases through it and reported
 the faults below, each with a failing case. The plan was fixed and no limit of
-the specification was eased. A second reading of the plan added cases S1 and
-S2, and the first transistor circuit added cases C1 to C5, which changed the
+the specification was eased. A second reading of the plan added cases N1 and
+N2, and the first transistor circuit added cases C1 to C5, which changed the
 plan in the same way. The first circuit was then reviewed by reading its
 netlists and by runs outside the corners (F1 to M3), and the plan for the
 drawn core and the model was reviewed before the layout (L1 to L4), and
 the model's planted fault added case L5. The signed-off regulator was then
 driven through supply edges, mode changes and faults (P1 to P11), and the
-plan's new parts were read once more (Q1 to Q5). A row whose repair comes
-with later work names its entry in ``signoff/pending``.
+plan's new parts were read once more (Q1 to Q5). The protected regulator was
+reviewed in the same way (S1 to S12) and its revised plan read once more (T1 to
+T8). Rows S2, S4, S7 and T1 to T8 that concern the gate driver, the current
+limit's loop and the current target are below; the other S and T cases come
+with later work. A row whose repair comes with later work names its entry in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -92,14 +96,14 @@ with later work names its entry in ``signoff/pending``.
      - serious
      - Pass on is a production-test mode entered with vin lowered to 1.3 V.
      - full-chip check ``pass_on_error_pct``
-   * - S1
+   * - N1
      - No run pairs dvdd 1.08 V with vin 3.6 V, where the shifter inputs fight
        the strongest latch PMOS, so a shifter can pass every corner and still
        ignore en at 3.6 V.
      - serious
      - Shifters sized for the pairing, and the full-chip sequence run there.
      - project row ``full_chip_low_dvdd_high_vin`` (slow_cold, vin 3.6 V)
-   * - S2
+   * - N2
      - A start-up that sticks at a wrong level settles at once to that level,
        so the settling figures pass.
      - serious
@@ -297,7 +301,7 @@ with later work names its entry in ``signoff/pending``.
      - moderate
      - Current limit ``kholdo_current_limit``: a 1:80 sense finger in the
        pass device, its current against a pbias copy, the excess lifting v2.
-       It limits at 13.2 to 22.3 mA. On release Cm1 and Cm2 carry vout's
+       It limits at 11.4 to 19.3 mA. On release Cm1 and Cm2 carry vout's
        jump onto v1 and v2, and vout peaks at 1.2025 V.
      - ``short_circuit_limit_low``, ``short_circuit_limit_high``,
        ``short_circuit_release_overshoot``,
@@ -306,10 +310,12 @@ with later work names its entry in ``signoff/pending``.
      - The quiescent current is 96.0 uA at tt against 100 uA, with the
        lockout and the current limit still to come.
      - moderate
-     - The lockout draws 1.8 uA and the current limit's sense finger 0.7 uA
-       at tt, and ``quiescent_current`` stays under 100 uA. The 90 uA target
-       comes with the loop's rework.
-     - ``quiescent_current``; pending entry ``quiescent_90ua``
+     - The divider at 2 x 36 kohm, the bias start-up pull-up cut off once
+       the bias runs, and a 1:3 gain-stage mirror (see Q4 and T8).
+     - ``quiescent_current``, ``quiescent_current_90ua`` (tt),
+       ``quiescent_current_80ua`` (stretch), ``output_noise_25uvrms``
+       (slow_hot and three more corners); the quiescent bench's current by
+       block
    * - P6
      - The datasheet's simulated column was a constant, so it would say
        extracted even if extraction dropped out.
@@ -333,8 +339,14 @@ with later work names its entry in ``signoff/pending``.
    * - P9
      - The v2 wire from Rm2 runs across the input pair in the drawn core.
      - moderate
-     - Open. The core is redrawn with the loop's rework.
-     - pending entry ``core_v2_route``
+     - v2 and the Rm2 ring's vss drop to the channel west of the NMOS band,
+       a P+ ring on vss surrounds the pair's well, and the vss line runs
+       between fb and v1. In the extraction (capacitance only) v2 to the
+       pair's drains fell from 2.29 fF (d1) and 0.54 fF (v1) to 0.20 fF
+       each, and fb to v1 from 7.57 to 0.90 fF.
+     - ``lvs``, ``drc``, ``undershoot_extracted_core`` (drawn-core
+       configuration); every row of the models configuration on the
+       extracted core
    * - P10
      - The datasheet lacks absolute maximum ratings, dropout, line and load
        regulation and what else a user looks up first.
@@ -375,11 +387,79 @@ with later work names its entry in ``signoff/pending``.
    * - Q4
      - The 90 uA target does not close with the cuts named.
      - serious
-     - Open. Comes with the loop's rework (the divider at 2 x 36 kohm).
-     - pending entry ``quiescent_90ua``
+     - Divider at 2 x 36 kohm (-3.4 uA), start-up pull-up cut off once the
+       bias runs (-0.6 uA), 1:3 gain-stage mirror (-5.8 uA).
+     - ``quiescent_current_90ua``
    * - Q5
      - A 15% row on the model's rejection in dB passes the 3.9 dB defect.
      - moderate
      - Open. The rejection rows compare ripple amplitude and come with the
        model's views.
      - pending entry ``model_views``
+   * - S2
+     - 5 mA with a further 100 ohm switched in and removed with 1 us edges
+       left the current limit with vout peaking at 1.66 V at slow_cold.
+     - serious
+     - v1 floor ``kholdo_v1_floor`` (see T1), so that v1 does not rail while
+       the limit holds the output.
+     - ``overload_release_overshoot``, ``overload_release_settling`` (50 and
+       100 ohm, 1 us edges, every corner); 100 ns edges and an 8 mA load
+       dropped in 100 ns as stretch rows
+   * - S4
+     - The current limit closes a loop whose stability no bench showed.
+     - moderate
+     - Limit-loop bench: the regulator enters the limit from enable (50 ohm
+       beside 240 ohm), and a 0.5 mA step inside the overload is measured
+       for overshoot and ring lobes.
+     - ``limit_loop_overshoot``, ``limit_loop_ring_lobes`` (every corner)
+   * - S7
+     - Line edges of 1 us also failed at fast_hot.
+     - moderate
+     - The slew boost (see P2 and T3) serves 2 us edges. 1 us edges stay
+       outside 1.08 to 1.32 V at some corners and are printed only.
+     - stretch rows ``line_step_low_1us``, ``line_step_high_1us``
+   * - T1
+     - Leaving the limit is a windup of v1. A class-AB driver fed from v1
+       cannot repair it and would move the limit past 30 mA.
+     - serious
+     - An NMOS follower holds v1 60 to 120 mV under its working level. Its
+       gate comes from a replica of the gain-stage input at a twentieth of
+       its W/L, and its drain is fed by a mirror of the current limit's
+       excess node, so it draws nothing until the limit acts. v1_low turns
+       it off. The gain stage stays class A, and the limit stays a balance
+       on v2.
+     - ``overload_release_overshoot``; ``short_circuit_limit_low``,
+       ``short_circuit_limit_high``
+   * - T3
+     - A capacitor from vin to v2 cannot slew v2.
+     - moderate
+     - The pull-down comes from an 11 pF capacitor from vin into the source
+       of a common-gate NMOS on v2, so it conducts only while vin falls. No
+       capacitor from vin to v2 was added.
+     - ``line_step_low``, ``line_step_high`` at 2 us edges
+   * - T4
+     - A 1:3 gain-stage mirror lowers its pole to 18 to 34 MHz, near the
+       5 mA inner resonance.
+     - moderate
+     - Kept, since the 5 mA output peaking with the redrawn core stays under
+       1.3 at every corner, and the compensation bench was rerun at 0, 0.1
+       and 5 mA. The pole-zero script has no node for the mirror, so only
+       the peaking row on the transistors sees it.
+     - ``output_peaking`` at 5 mA; ``compensation_damping``
+   * - T5
+     - A 50 ohm overload alone misses the shallow overload that failed.
+     - moderate
+     - The overload bench also runs 100 ohm, where the limit just acts.
+     - ``overload_release_overshoot`` at ``rover`` 100
+   * - T7
+     - An .ac in the limit state needs an operating point of the railed loop.
+     - moderate
+     - The limit-loop rows come from a transient that starts with en low.
+     - ``limit_loop_overshoot``, ``limit_loop_ring_lobes``
+   * - T8
+     - The quiescent target counted the mirrors twice.
+     - minor
+     - The cuts were measured by block from a transient, which the quiescent
+       bench now prints, and the repairs add 0.2 uA (v1 floor) and about
+       0.1 uA (slew boost).
+     - ``quiescent_current_90ua``; the quiescent bench's current by block

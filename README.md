@@ -9,74 +9,109 @@ KHOLDO is a 1.2 V capless low-noise LDO on IHP SG13G2. Its datasheet is [doc/dat
 |---|---|---|---|---|---|---|---|---|
 | full_chip_typical | tt | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
 | full_chip | 5 corners | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
-| output_noise | 4 corners | 18.71 | 19.49 | 23.87 | <= 60 | uVrms | extracted core | met |
-| output_noise_stretch | 4 corners | 18.71 | 19.49 | 23.87 | <= 40 | uVrms | extracted core | met |
-| phase_margin | 5 corners, iload=0.0001 | 70.54 | 71.61 | 72.16 | >= 50 | deg | extracted core | met |
-| phase_margin | 5 corners, iload=0.005 | 71.95 | 72.85 | 73.07 | >= 50 | deg | extracted core | met |
-| phase_margin_no_load | 5 corners, iload=0 | 67.99 | 69.06 | 69.57 | >= 50 | deg | extracted core | met |
-| undershoot | 5 corners | 78.38 | 102.8 | 137.2 | <= 250 | mV | extracted core | met |
-| settling | 5 corners, iload=0.0001 | 5.95 | 8.353 | 9.23 | <= 20 | us | extracted core | met |
-| settling | 5 corners, iload=0.005 | 5.952 | 8.33 | 9.209 | <= 20 | us | extracted core | met |
-| power_up | 5 corners, ramp=1e-06 | 5.536 | 7.656 | 8.337 | <= 20 | us | extracted core | met |
+| output_noise | 4 corners | 19.24 | 20.04 | 24.46 | <= 60 | uVrms | extracted core | met |
+| output_noise_stretch | 4 corners | 19.24 | 20.04 | 24.46 | <= 40 | uVrms | extracted core | met |
+| phase_margin | 5 corners, iload=0.0001 | 69.94 | 71.11 | 71.74 | >= 50 | deg | extracted core | met |
+| phase_margin | 5 corners, iload=0.005 | 71.4 | 72.39 | 72.67 | >= 50 | deg | extracted core | met |
+| phase_margin_no_load | 5 corners, iload=0 | 67.03 | 68.23 | 68.83 | >= 50 | deg | extracted core | met |
+| undershoot | 5 corners | 81.96 | 107.1 | 142.5 | <= 250 | mV | extracted core | met |
+| settling | 5 corners, iload=0.0001 | 5.968 | 8.412 | 9.337 | <= 20 | us | extracted core | met |
+| settling | 5 corners, iload=0.005 | 6.001 | 8.408 | 9.364 | <= 20 | us | extracted core | met |
+| power_up | 5 corners, ramp=1e-06 | 5.59 | 8.014 | 9.129 | <= 20 | us | extracted core | met |
 | power_up | 5 corners, ramp=0.001 | 0 | 0 | 0 | <= 20 | us | extracted core | met |
-| psrr_1k | 5 corners | 93.12 | 99.41 | 101.1 | >= 45 | dB | extracted core | met |
-| psrr_100k | 5 corners | 28.07 | 32.69 | 37.33 | >= 25 | dB | extracted core | met |
-| output_accuracy | 5 corners, 16 samples, vdd=2.0 | 0.01196 | 0.08322 | 0.2752 | <= 2 | % | extracted core | met |
-| output_accuracy | 5 corners, 16 samples, vdd=3.6 | 0.0125 | 0.08284 | 0.2736 | <= 2 | % | extracted core | met |
-| quiescent_current | tt | 98.48 | 98.48 | 98.48 | <= 100 | uA | extracted core | met |
-| model_agreement | tt | 6.626 | 6.626 | 6.626 | <= 15 | % | model, fitted from the extracted core | met |
+| psrr_1k | 5 corners | 96.15 | 104 | 104.9 | >= 45 | dB | extracted core | met |
+| psrr_100k | 5 corners | 28.53 | 33.56 | 39.06 | >= 25 | dB | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=2.0 | 0.007684 | 0.1133 | 0.3148 | <= 2 | % | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=3.6 | 0.007981 | 0.1129 | 0.313 | <= 2 | % | extracted core | met |
+| quiescent_current | tt | 88.9 | 88.9 | 88.9 | <= 100 | uA | extracted core | met |
+| model_agreement | tt | 9.578 | 9.578 | 9.578 | <= 15 | % | model, fitted from the extracted core | met |
 | logic_bench | one run | 0 | 0 | 0 | <= 0 | checks | RTL | met |
 | logic_reset | one run | 0 | 0 | 0 | <= 0 | outputs | RTL | met |
 | logic_setup_slack | one run | 19.53 | 19.53 | 19.53 | >= 0 | ns | routed register | met |
 | logic_hold_slack | one run | 0.104 | 0.104 | 0.104 | >= 0 | ns | routed register | met |
 | logic_route | one run | 0 | 0 | 0 | <= 0 | violations | routed register | met |
-| output_peaking | 5 corners, iload=0 | 0.907 | 1.022 | 1.147 | <= 1.3 | ratio | extracted core | met |
-| output_peaking | 5 corners, iload=0.0001 | 0.9075 | 0.9998 | 1.112 | <= 1.3 | ratio | extracted core | met |
-| output_peaking | 5 corners, iload=0.005 | 1.001 | 1.114 | 1.244 | <= 1.3 | ratio | extracted core | met |
-| compensation_phase_agreement | 5 corners | 0.7883 | 0.9484 | 1.177 | <= 10 | deg | schematic | met |
-| compensation_ugf_agreement | 5 corners | 0.2341 | 0.283 | 0.3549 | <= 20 | % | schematic | met |
-| compensation_damping | 5 corners | 0.5607 | 0.5765 | 0.6102 | >= 0.5 | ratio | schematic | met |
+| output_peaking | 5 corners, iload=0 | 0.9349 | 1.063 | 1.194 | <= 1.3 | ratio | extracted core | met |
+| output_peaking | 5 corners, iload=0.0001 | 0.9068 | 0.9987 | 1.111 | <= 1.3 | ratio | extracted core | met |
+| output_peaking | 5 corners, iload=0.005 | 0.9959 | 1.108 | 1.238 | <= 1.3 | ratio | extracted core | met |
+| compensation_phase_agreement | 5 corners | 0.9199 | 1.112 | 1.373 | <= 10 | deg | schematic | met |
+| compensation_ugf_agreement | 5 corners | 0.4455 | 0.5411 | 0.6546 | <= 20 | % | schematic | met |
+| compensation_damping | 5 corners | 0.5388 | 0.5491 | 0.578 | >= 0.5 | ratio | schematic | met |
 | full_chip_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | extracted core | met |
 | register_cosim | 5 corners | 0 | 0 | 0 | <= 0 | checks | RTL in d_cosim | met |
-| power_up_overshoot | 5 corners, ramp=1e-06 | 1.203 | 1.205 | 1.206 | <= 1.32 | V | extracted core | met |
-| power_up_overshoot | 5 corners, ramp=0.0001 | 1.202 | 1.202 | 1.203 | <= 1.32 | V | extracted core | met |
-| power_up_overshoot | 5 corners, ramp=0.001 | 1.202 | 1.203 | 1.203 | <= 1.32 | V | extracted core | met |
+| power_up_overshoot | 5 corners, ramp=1e-06 | 1.201 | 1.204 | 1.206 | <= 1.32 | V | extracted core | met |
+| power_up_overshoot | 5 corners, ramp=0.0001 | 1.201 | 1.202 | 1.202 | <= 1.32 | V | extracted core | met |
+| power_up_overshoot | 5 corners, ramp=0.001 | 1.201 | 1.201 | 1.202 | <= 1.32 | V | extracted core | met |
 | level_shifter | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
 | level_shifter_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | schematic | met |
 | mode_logic | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
 | test_switches | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
-| line_step_low | 5 corners, iload=0 | 1.146 | 1.158 | 1.168 | >= 1.08 | V | extracted core | met |
-| line_step_low | 5 corners, iload=0.005 | 1.155 | 1.165 | 1.173 | >= 1.08 | V | extracted core | met |
-| line_step_high | 5 corners, iload=0 | 1.234 | 1.244 | 1.256 | <= 1.32 | V | extracted core | met |
-| line_step_high | 5 corners, iload=0.005 | 1.23 | 1.238 | 1.249 | <= 1.32 | V | extracted core | met |
-| short_circuit_limit_low | 5 corners | 13.17 | 16.7 | 22.28 | >= 10 | mA | extracted core | met |
-| short_circuit_limit_high | 5 corners | 13.17 | 16.7 | 22.28 | <= 30 | mA | extracted core | met |
-| short_circuit_release_overshoot | 5 corners | 1.2 | 1.2 | 1.202 | <= 1.32 | V | extracted core | met |
-| short_circuit_release_settling | 5 corners | 0.8384 | 1.066 | 1.335 | <= 20 | us | extracted core | met |
-| model_undershoot | 5 corners | 72.32 | 95.97 | 129 | <= 250 | mV | model, fitted from the extracted core | met |
-| model_phase_margin | 5 corners | 72.1 | 72.85 | 73.18 | >= 50 | deg | model, fitted from the extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.8, iload=0 | 1.2 | 1.2 | 1.235 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.8, iload=0.005 | 1.203 | 1.203 | 1.26 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.5, iload=0 | 1.2 | 1.2 | 1.2 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.5, iload=0.005 | 1.203 | 1.203 | 1.205 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.0, iload=0 | 1.2 | 1.2 | 1.2 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.0, iload=0.005 | 1.203 | 1.203 | 1.205 | <= 1.32 | V | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.8, iload=0 | 4.429 | 7.49 | 11.19 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.8, iload=0.005 | 4.481 | 7.532 | 11.26 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.5, iload=0 | 4.616 | 7.669 | 11.36 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.5, iload=0.005 | 4.664 | 7.713 | 11.42 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.0, iload=0 | 4.834 | 7.886 | 11.57 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.0, iload=0.005 | 4.883 | 7.929 | 11.63 | <= 20 | us | extracted core | met |
-| lockout_rising | 5 corners | 1.913 | 1.915 | 1.919 | <= 1.95 | V | schematic | met |
-| lockout_hysteresis | 5 corners | 0.05621 | 0.0615 | 0.0692 | >= 0.05 | V | schematic | met |
-| lockout_pass_level_low | 5 corners | 1.389 | 1.391 | 1.392 | >= 1.35 | V | schematic | met |
+| line_step_low | 5 corners, edge=5e-06, iload=0 | 1.156 | 1.165 | 1.173 | >= 1.08 | V | extracted core | met |
+| line_step_low | 5 corners, edge=5e-06, iload=0.005 | 1.161 | 1.169 | 1.176 | >= 1.08 | V | extracted core | met |
+| line_step_low | 5 corners, edge=2e-06, iload=0 | 1.107 | 1.125 | 1.139 | >= 1.08 | V | extracted core | met |
+| line_step_low | 5 corners, edge=2e-06, iload=0.005 | 1.114 | 1.131 | 1.145 | >= 1.08 | V | extracted core | met |
+| line_step_high | 5 corners, edge=5e-06, iload=0 | 1.228 | 1.235 | 1.244 | <= 1.32 | V | extracted core | met |
+| line_step_high | 5 corners, edge=5e-06, iload=0.005 | 1.224 | 1.231 | 1.238 | <= 1.32 | V | extracted core | met |
+| line_step_high | 5 corners, edge=2e-06, iload=0 | 1.264 | 1.279 | 1.298 | <= 1.32 | V | extracted core | met |
+| line_step_high | 5 corners, edge=2e-06, iload=0.005 | 1.257 | 1.27 | 1.287 | <= 1.32 | V | extracted core | met |
+| line_step_low_1us | 5 corners, edge=1e-06, iload=0 | 1.044 | 1.07 | 1.093 | >= 1.08 | V | extracted core | missed |
+| line_step_low_1us | 5 corners, edge=1e-06, iload=0.005 | 1.06 | 1.086 | 1.107 | >= 1.08 | V | extracted core | missed |
+| line_step_high_1us | 5 corners, edge=1e-06, iload=0 | 1.313 | 1.339 | 1.37 | <= 1.32 | V | extracted core | missed |
+| line_step_high_1us | 5 corners, edge=1e-06, iload=0.005 | 1.302 | 1.325 | 1.354 | <= 1.32 | V | extracted core | missed |
+| short_circuit_limit_low | 5 corners | 11.36 | 14.43 | 19.26 | >= 10 | mA | extracted core | met |
+| short_circuit_limit_high | 5 corners | 11.36 | 14.43 | 19.26 | <= 30 | mA | extracted core | met |
+| short_circuit_release_overshoot | 5 corners | 1.2 | 1.202 | 1.204 | <= 1.32 | V | extracted core | met |
+| short_circuit_release_settling | 5 corners | 1.315 | 2.015 | 2.804 | <= 20 | us | extracted core | met |
+| overload_release_overshoot | 5 corners, edge=1e-06, rover=50 | 1.203 | 1.203 | 1.23 | <= 1.32 | V | extracted core | met |
+| overload_release_overshoot | 5 corners, edge=1e-06, rover=100 | 1.201 | 1.214 | 1.223 | <= 1.32 | V | extracted core | met |
+| overload_release_settling | 5 corners, edge=1e-06, rover=50 | 1.575 | 1.841 | 2.208 | <= 20 | us | extracted core | met |
+| overload_release_settling | 5 corners, edge=1e-06, rover=100 | 1.52 | 1.782 | 2.132 | <= 20 | us | extracted core | met |
+| overload_release_overshoot_fast | 5 corners, edge=1e-07, rover=50 | 1.207 | 1.212 | 1.216 | <= 1.32 | V | extracted core | met |
+| overload_release_overshoot_fast | 5 corners, edge=1e-07, rover=100 | 1.205 | 1.254 | 1.365 | <= 1.32 | V | extracted core | missed |
+| overload_release_settling_fast | 5 corners, edge=1e-07, rover=50 | 0.9819 | 1.279 | 2.531 | <= 20 | us | extracted core | met |
+| overload_release_settling_fast | 5 corners, edge=1e-07, rover=100 | 0.8129 | 1.098 | 1.467 | <= 20 | us | extracted core | met |
+| load_release_overshoot | 5 corners, edge=1e-07, iload=0, rover=150 | 1.492 | 1.546 | 1.626 | <= 1.32 | V | extracted core | missed |
+| load_release_settling | 5 corners, edge=1e-07, iload=0, rover=150 | 1.321 | 1.87 | 2.647 | <= 20 | us | extracted core | met |
+| limit_loop_overshoot | 5 corners | 0.8003 | 0.8003 | 2.975 | <= 25 | % | extracted core | met |
+| limit_loop_ring_lobes | 5 corners | 0 | 0 | 0 | <= 1 | lobes | extracted core | met |
+| model_undershoot | 5 corners | 73.13 | 96.86 | 130.3 | <= 250 | mV | model, fitted from the extracted core | met |
+| model_phase_margin | 5 corners | 71.81 | 72.6 | 72.96 | >= 50 | deg | model, fitted from the extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.8, iload=0 | 1.242 | 1.25 | 1.259 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.8, iload=0.005 | 1.227 | 1.231 | 1.237 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.5, iload=0 | 1.246 | 1.253 | 1.262 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.5, iload=0.005 | 1.229 | 1.234 | 1.239 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.0, iload=0 | 1.25 | 1.257 | 1.266 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.0, iload=0.005 | 1.232 | 1.237 | 1.243 | <= 1.32 | V | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.8, iload=0 | 4.449 | 7.514 | 11.23 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.8, iload=0.005 | 4.494 | 7.558 | 11.29 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.5, iload=0 | 4.633 | 7.693 | 11.4 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.5, iload=0.005 | 4.68 | 7.735 | 11.46 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.0, iload=0 | 4.853 | 7.914 | 11.61 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.0, iload=0.005 | 4.899 | 7.955 | 11.67 | <= 20 | us | extracted core | met |
+| lockout_rising | 5 corners | 1.912 | 1.915 | 1.919 | <= 1.95 | V | schematic | met |
+| lockout_hysteresis | 5 corners | 0.05541 | 0.06057 | 0.0692 | >= 0.05 | V | schematic | met |
+| lockout_pass_level_low | 5 corners | 1.389 | 1.391 | 1.393 | >= 1.35 | V | schematic | met |
 | lockout_pass_level_high | 5 corners | 1.408 | 1.411 | 1.415 | <= 1.5 | V | schematic | met |
 | lockout_held_levels | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
+| quiescent_current_90ua | tt | 88.9 | 88.9 | 88.9 | <= 90 | uA | extracted core | met |
+| quiescent_current_80ua | tt | 88.9 | 88.9 | 88.9 | <= 80 | uA | extracted core | missed |
+| output_noise_25uvrms | 4 corners | 19.24 | 20.04 | 24.46 | <= 25 | uVrms | extracted core | met |
 <!-- end of characteristics -->
 
 The table comes from `signoff run signoff/kholdo.toml` on this revision, which ends with SIGNOFF PASS, and is written into this file and the datasheet by `make datasheet`. Minimum and maximum are over the corners that each row runs at, and typical is tt. The simulated column is read from each run folder's netlist: "extracted core" means that kholdo_core was its extracted layout (capacitance only) and every other block its leaf schematic with the kit's junction areas and estimated wire loads, and "schematic" that no block was extracted. Signoff's own table marks the regulator's rows "met on the schematic" because the other blocks are schematic. The model rows compare the Verilog-A model, fitted from the extracted core with its ports held, with the transistors.
 
-The drawn core's own configuration, `signoff run signoff/kholdo_core.toml`, also ends with SIGNOFF PASS: DRC, LVS, extraction and its load step (78.4 to 137.2 mV, limit 250 mV). The five planted faults are caught: the soft start's timing capacitor tied straight to vin fails `line_step_low`, the bias resistor drawn twice as long fails `undershoot` (291 and 295 mV at slow_cold and slow_hot) and moves the model's undershoot to 284 mV at slow_hot, Cm2 wired to v1 in the layout script fails LVS, a key bit flipped in the register fails `logic_bench`, and the register's mode code left out of reset fails `logic_reset`. What is not built yet is listed in `signoff/pending`, which CI prints: the drawn blocks other than the core and their configuration, the macro, the 90 uA current target, the core's v2 route, the model's noise and supply views and the datasheet's user parameters.
+The drawn core's own configuration, `signoff run signoff/kholdo_core.toml`, also ends with SIGNOFF PASS: DRC, LVS, extraction and its load step. Both verdicts and every figure in the table come from one `.ci/run` of this revision on a fresh clone, which also passed 446 tcltests and took 16 minutes on 8 cores. The five planted faults are caught in that run: the soft start's timing capacitor tied straight to vin fails `line_step_low`, the bias resistor drawn twice as long fails `undershoot`, Cm2 dropped onto the v1 track in the layout script fails LVS, a key bit flipped in the register fails `logic_bench`, and the register's mode code left out of reset fails `logic_reset`. Stretch rows are printed and gate nothing. Those missed in that run are the 80 uA current (88.90 uA), the 1 us line edges (1.044 to 1.370 V), the overload and the 8 mA load removed in 100 ns. What is not built yet is listed in `signoff/pending`, which CI prints: the drawn blocks other than the core and their configuration, the macro, the model's noise and supply views and the datasheet's user parameters.
+
+Quiescent current by block at tt, from the quiescent bench of the same run (extracted core, the other blocks as schematics):
+
+| block | current |
+|---|---|
+| pass device into vout (divider and feed-forward) | 49.42 uA |
+| core (input tail, gain stage) | 32.59 uA |
+| bias | 4.20 uA |
+| lockout | 1.77 uA |
+| sense finger and current limit | 0.67 uA |
+| v1 floor, slew boost and the other blocks | 0.25 uA |
+| total | 88.90 uA |
 
 ## Design
 
@@ -146,7 +181,7 @@ Pass on puts vin on vout, so the mode logic admits it only while vin is under th
 - The compensation network was found by a sweep of the loop bench, since the no-load placement of the pole-zero script asks for a Cm2 that breaks the undershoot row. The script checks the chosen network at every corner (see `doc/compensation.md`).
 - A soft start, added after the first circuit overshot at enable, injects a decaying current into tap at enable and on a fast vin ramp. An arming latch lets the vin ramp start it only until regulation is first reached after power-up or power down, so a vin step while regulating leaves it alone. An output discharge switch holds vout low in power down.
 - The under-voltage lockout (`kholdo_uvlo`) compares an rhigh divider of vin with vref in two NMOS-input comparators. Below about 1.91 V rising and 1.85 V falling it puts the switches and the soft start in their power-down state with the bias left on, so every return of vin is the enable start. Its second detector admits pass on only under about 1.4 V. Each output reads vin low whenever its comparator has no current, which is the case below about 1 V and in power down.
-- The current limit (`kholdo_current_limit`) mirrors a sense finger of the pass device (1:80) against a bias copy and lifts v2 with the excess, at 12 to 21 mA. When a short opens, Cm1 and Cm2 carry the output's jump onto v1 and v2, so the output returns to 1.2 V without overshoot.
+- The current limit (`kholdo_current_limit`) mirrors a sense finger of the pass device (1:80) against a bias copy and lifts v2 with the excess, at 11.4 to 19.3 mA. When a short opens, Cm1 and Cm2 carry the output's jump onto v1 and v2, so the output returns to 1.2 V without overshoot.
 - The v1 floor (`kholdo_v1_floor`) keeps the first stage from winding up while the current limit holds the output. An NMOS follower holds v1 0.06 to 0.12 V under its working level, with its gate set by a diode stack of one follower finger on a replica of the gain-stage input, so the floor follows the gain stage over the corners. The follower's drain is fed by a mirror of the current limit's excess, so the floor draws nothing until the limit acts, and it is turned off while v1_low ties v1 to vss. Its replica stack draws 0.2 uA from a tenth of a bias unit. With v1 at the floor the gain stage still sources some current onto v2, which lowers the current limit by about 9%.
 - The slew boost (`kholdo_slew_boost`) pulls v2 down while vin falls, so the pass device's gate follows an edge of 2 us, which the gain stage's 8 uA sink alone cannot do. An 11 pF capacitor from vin drives the source of a common-gate NMOS on v2. Its gate sits on a replica diode stack fed with about 10 nA, so it rests at about 40 nA, which a PMOS copy returns to v2, and conducts as soon as vin starts to fall. A diode on the coupled node takes the capacitor's current while vin rises and returns the node to rest, and a switch holds it at vss in power down. The block adds about 0.1 uA to the quiescent current at tt.
 - The mode logic drives two signals: off takes the bias down (en low or power down), and hold, which also follows the lockout, drives the switches' v2-to-vin device, v1 to vss and the soft start.
@@ -156,7 +191,7 @@ Pass on puts vin on vout, so the mode logic admits it only while vin is under th
 - The Verilog-A model in `model/` is fitted at each corner by the model bench from runs of the blocks alone: the input stage, gain stage and feed-forward device inside the extracted core with its ports held, the pass device from 0.05 to 6 mA at the corner's vin, the divider and the compensation branches by small-signal runs. It then runs the load step against the transistors with the extracted core. `make model-record` runs a 1 ms load profile on it (`doc/model_record.md`).
 - The test register has a self-checking testbench and a reset test in `verify/`, run in Icarus by the logic bench, and goes through the kit's stock OpenROAD flow by `flow/flow.tcl`, which times the routed block at the slow and fast corners one at a time.
 - The crossover is 0.3 to 0.6 MHz rather than the 1 to 2 MHz first planned. The faults found on the way are in `doc/failures.md`, and the review of the plan in `doc/design_review.rst`.
-- Every simulation runs with 100 source steps, 300 operating-point iterations, a 1 Tohm shunt on every node and a charge tolerance of 1e-16 C, and the benches that start from an operating point give ngspice a node set of the regulating state. Without these some operating points fell back to ngspice's transient search. Every bench now refuses a run whose log shows that fallback, and the noise, supply-rejection and quiescent benches refuse a figure unless vout lies within 2% of 1.2 V.
+- Every simulation runs with 100 source steps, 300 operating-point iterations, a 1 Tohm shunt on every node, a charge tolerance of 1e-16 C and an absolute current tolerance of 1e-14 A, and the benches that start from an operating point give ngspice a node set of the regulating state. Without these some operating points fell back to ngspice's transient search. Every bench now refuses a run whose log shows that fallback, and the noise, supply-rejection and quiescent benches refuse a figure unless vout lies within 2% of 1.2 V.
 
 ## Repository
 

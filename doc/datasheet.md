@@ -5,12 +5,12 @@ KHOLDO is a linear regulator for the biopotential front end of a wrist-worn moni
 ## Features
 
 - 19.5 uVrms output noise from 10 Hz to 100 kHz at 5 mA (tt)
-- 98.5 uA quiescent current without load (tt), the lockout and the current limit included
-- No external capacitor: stable from 0 to 5 mA with 100 pF on chip, phase margin 67.9 degrees or more
-- Undershoot of 138 mV or less for a 0.1 to 5 mA step in 1 us, at every corner
+- 88.9 uA quiescent current without load (tt), the lockout and the current limit included
+- No external capacitor: stable from 0 to 5 mA with 100 pF on chip, phase margin 67.0 degrees or more
+- Undershoot of 143 mV or less for a 0.1 to 5 mA step in 1 us, at every corner
 - Soft start at enable and on fast input ramps, output discharge in power down
 - Under-voltage lockout at about 1.91 V rising with 60 mV of hysteresis, so every return of the input is a soft start
-- Current limit of 12 to 21 mA, and pass on admitted only with the input under about 1.4 V
+- Current limit of 11.4 to 19.3 mA, left without overshoot, and pass on admitted only with the input under about 1.4 V
 - Test modes through a 4-wire serial register on a 1.2 V digital supply
 - Verilog-A model, fitted from block simulations at each corner, for records too long for transistor simulation
 
@@ -80,69 +80,92 @@ Every figure below comes from one sign-off run of this revision, `signoff run si
 |---|---|---|---|---|---|---|---|---|
 | full_chip_typical | tt | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
 | full_chip | 5 corners | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
-| output_noise | 4 corners | 18.71 | 19.49 | 23.87 | <= 60 | uVrms | extracted core | met |
-| output_noise_stretch | 4 corners | 18.71 | 19.49 | 23.87 | <= 40 | uVrms | extracted core | met |
-| phase_margin | 5 corners, iload=0.0001 | 70.54 | 71.61 | 72.16 | >= 50 | deg | extracted core | met |
-| phase_margin | 5 corners, iload=0.005 | 71.95 | 72.85 | 73.07 | >= 50 | deg | extracted core | met |
-| phase_margin_no_load | 5 corners, iload=0 | 67.99 | 69.06 | 69.57 | >= 50 | deg | extracted core | met |
-| undershoot | 5 corners | 78.38 | 102.8 | 137.2 | <= 250 | mV | extracted core | met |
-| settling | 5 corners, iload=0.0001 | 5.95 | 8.353 | 9.23 | <= 20 | us | extracted core | met |
-| settling | 5 corners, iload=0.005 | 5.952 | 8.33 | 9.209 | <= 20 | us | extracted core | met |
-| power_up | 5 corners, ramp=1e-06 | 5.536 | 7.656 | 8.337 | <= 20 | us | extracted core | met |
+| output_noise | 4 corners | 19.24 | 20.04 | 24.46 | <= 60 | uVrms | extracted core | met |
+| output_noise_stretch | 4 corners | 19.24 | 20.04 | 24.46 | <= 40 | uVrms | extracted core | met |
+| phase_margin | 5 corners, iload=0.0001 | 69.94 | 71.11 | 71.74 | >= 50 | deg | extracted core | met |
+| phase_margin | 5 corners, iload=0.005 | 71.4 | 72.39 | 72.67 | >= 50 | deg | extracted core | met |
+| phase_margin_no_load | 5 corners, iload=0 | 67.03 | 68.23 | 68.83 | >= 50 | deg | extracted core | met |
+| undershoot | 5 corners | 81.96 | 107.1 | 142.5 | <= 250 | mV | extracted core | met |
+| settling | 5 corners, iload=0.0001 | 5.968 | 8.412 | 9.337 | <= 20 | us | extracted core | met |
+| settling | 5 corners, iload=0.005 | 6.001 | 8.408 | 9.364 | <= 20 | us | extracted core | met |
+| power_up | 5 corners, ramp=1e-06 | 5.59 | 8.014 | 9.129 | <= 20 | us | extracted core | met |
 | power_up | 5 corners, ramp=0.001 | 0 | 0 | 0 | <= 20 | us | extracted core | met |
-| psrr_1k | 5 corners | 93.12 | 99.41 | 101.1 | >= 45 | dB | extracted core | met |
-| psrr_100k | 5 corners | 28.07 | 32.69 | 37.33 | >= 25 | dB | extracted core | met |
-| output_accuracy | 5 corners, 16 samples, vdd=2.0 | 0.01196 | 0.08322 | 0.2752 | <= 2 | % | extracted core | met |
-| output_accuracy | 5 corners, 16 samples, vdd=3.6 | 0.0125 | 0.08284 | 0.2736 | <= 2 | % | extracted core | met |
-| quiescent_current | tt | 98.48 | 98.48 | 98.48 | <= 100 | uA | extracted core | met |
-| model_agreement | tt | 6.626 | 6.626 | 6.626 | <= 15 | % | model, fitted from the extracted core | met |
+| psrr_1k | 5 corners | 96.15 | 104 | 104.9 | >= 45 | dB | extracted core | met |
+| psrr_100k | 5 corners | 28.53 | 33.56 | 39.06 | >= 25 | dB | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=2.0 | 0.007684 | 0.1133 | 0.3148 | <= 2 | % | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=3.6 | 0.007981 | 0.1129 | 0.313 | <= 2 | % | extracted core | met |
+| quiescent_current | tt | 88.9 | 88.9 | 88.9 | <= 100 | uA | extracted core | met |
+| model_agreement | tt | 9.578 | 9.578 | 9.578 | <= 15 | % | model, fitted from the extracted core | met |
 | logic_bench | one run | 0 | 0 | 0 | <= 0 | checks | RTL | met |
 | logic_reset | one run | 0 | 0 | 0 | <= 0 | outputs | RTL | met |
 | logic_setup_slack | one run | 19.53 | 19.53 | 19.53 | >= 0 | ns | routed register | met |
 | logic_hold_slack | one run | 0.104 | 0.104 | 0.104 | >= 0 | ns | routed register | met |
 | logic_route | one run | 0 | 0 | 0 | <= 0 | violations | routed register | met |
-| output_peaking | 5 corners, iload=0 | 0.907 | 1.022 | 1.147 | <= 1.3 | ratio | extracted core | met |
-| output_peaking | 5 corners, iload=0.0001 | 0.9075 | 0.9998 | 1.112 | <= 1.3 | ratio | extracted core | met |
-| output_peaking | 5 corners, iload=0.005 | 1.001 | 1.114 | 1.244 | <= 1.3 | ratio | extracted core | met |
-| compensation_phase_agreement | 5 corners | 0.7883 | 0.9484 | 1.177 | <= 10 | deg | schematic | met |
-| compensation_ugf_agreement | 5 corners | 0.2341 | 0.283 | 0.3549 | <= 20 | % | schematic | met |
-| compensation_damping | 5 corners | 0.5607 | 0.5765 | 0.6102 | >= 0.5 | ratio | schematic | met |
+| output_peaking | 5 corners, iload=0 | 0.9349 | 1.063 | 1.194 | <= 1.3 | ratio | extracted core | met |
+| output_peaking | 5 corners, iload=0.0001 | 0.9068 | 0.9987 | 1.111 | <= 1.3 | ratio | extracted core | met |
+| output_peaking | 5 corners, iload=0.005 | 0.9959 | 1.108 | 1.238 | <= 1.3 | ratio | extracted core | met |
+| compensation_phase_agreement | 5 corners | 0.9199 | 1.112 | 1.373 | <= 10 | deg | schematic | met |
+| compensation_ugf_agreement | 5 corners | 0.4455 | 0.5411 | 0.6546 | <= 20 | % | schematic | met |
+| compensation_damping | 5 corners | 0.5388 | 0.5491 | 0.578 | >= 0.5 | ratio | schematic | met |
 | full_chip_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | extracted core | met |
 | register_cosim | 5 corners | 0 | 0 | 0 | <= 0 | checks | RTL in d_cosim | met |
-| power_up_overshoot | 5 corners, ramp=1e-06 | 1.203 | 1.205 | 1.206 | <= 1.32 | V | extracted core | met |
-| power_up_overshoot | 5 corners, ramp=0.0001 | 1.202 | 1.202 | 1.203 | <= 1.32 | V | extracted core | met |
-| power_up_overshoot | 5 corners, ramp=0.001 | 1.202 | 1.203 | 1.203 | <= 1.32 | V | extracted core | met |
+| power_up_overshoot | 5 corners, ramp=1e-06 | 1.201 | 1.204 | 1.206 | <= 1.32 | V | extracted core | met |
+| power_up_overshoot | 5 corners, ramp=0.0001 | 1.201 | 1.202 | 1.202 | <= 1.32 | V | extracted core | met |
+| power_up_overshoot | 5 corners, ramp=0.001 | 1.201 | 1.201 | 1.202 | <= 1.32 | V | extracted core | met |
 | level_shifter | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
 | level_shifter_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | schematic | met |
 | mode_logic | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
 | test_switches | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
-| line_step_low | 5 corners, iload=0 | 1.146 | 1.158 | 1.168 | >= 1.08 | V | extracted core | met |
-| line_step_low | 5 corners, iload=0.005 | 1.155 | 1.165 | 1.173 | >= 1.08 | V | extracted core | met |
-| line_step_high | 5 corners, iload=0 | 1.234 | 1.244 | 1.256 | <= 1.32 | V | extracted core | met |
-| line_step_high | 5 corners, iload=0.005 | 1.23 | 1.238 | 1.249 | <= 1.32 | V | extracted core | met |
-| short_circuit_limit_low | 5 corners | 13.17 | 16.7 | 22.28 | >= 10 | mA | extracted core | met |
-| short_circuit_limit_high | 5 corners | 13.17 | 16.7 | 22.28 | <= 30 | mA | extracted core | met |
-| short_circuit_release_overshoot | 5 corners | 1.2 | 1.2 | 1.202 | <= 1.32 | V | extracted core | met |
-| short_circuit_release_settling | 5 corners | 0.8384 | 1.066 | 1.335 | <= 20 | us | extracted core | met |
-| model_undershoot | 5 corners | 72.32 | 95.97 | 129 | <= 250 | mV | model, fitted from the extracted core | met |
-| model_phase_margin | 5 corners | 72.1 | 72.85 | 73.18 | >= 50 | deg | model, fitted from the extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.8, iload=0 | 1.2 | 1.2 | 1.235 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.8, iload=0.005 | 1.203 | 1.203 | 1.26 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.5, iload=0 | 1.2 | 1.2 | 1.2 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.5, iload=0.005 | 1.203 | 1.203 | 1.205 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.0, iload=0 | 1.2 | 1.2 | 1.2 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.0, iload=0.005 | 1.203 | 1.203 | 1.205 | <= 1.32 | V | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.8, iload=0 | 4.429 | 7.49 | 11.19 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.8, iload=0.005 | 4.481 | 7.532 | 11.26 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.5, iload=0 | 4.616 | 7.669 | 11.36 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.5, iload=0.005 | 4.664 | 7.713 | 11.42 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.0, iload=0 | 4.834 | 7.886 | 11.57 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.0, iload=0.005 | 4.883 | 7.929 | 11.63 | <= 20 | us | extracted core | met |
-| lockout_rising | 5 corners | 1.913 | 1.915 | 1.919 | <= 1.95 | V | schematic | met |
-| lockout_hysteresis | 5 corners | 0.05621 | 0.0615 | 0.0692 | >= 0.05 | V | schematic | met |
-| lockout_pass_level_low | 5 corners | 1.389 | 1.391 | 1.392 | >= 1.35 | V | schematic | met |
+| line_step_low | 5 corners, edge=5e-06, iload=0 | 1.156 | 1.165 | 1.173 | >= 1.08 | V | extracted core | met |
+| line_step_low | 5 corners, edge=5e-06, iload=0.005 | 1.161 | 1.169 | 1.176 | >= 1.08 | V | extracted core | met |
+| line_step_low | 5 corners, edge=2e-06, iload=0 | 1.107 | 1.125 | 1.139 | >= 1.08 | V | extracted core | met |
+| line_step_low | 5 corners, edge=2e-06, iload=0.005 | 1.114 | 1.131 | 1.145 | >= 1.08 | V | extracted core | met |
+| line_step_high | 5 corners, edge=5e-06, iload=0 | 1.228 | 1.235 | 1.244 | <= 1.32 | V | extracted core | met |
+| line_step_high | 5 corners, edge=5e-06, iload=0.005 | 1.224 | 1.231 | 1.238 | <= 1.32 | V | extracted core | met |
+| line_step_high | 5 corners, edge=2e-06, iload=0 | 1.264 | 1.279 | 1.298 | <= 1.32 | V | extracted core | met |
+| line_step_high | 5 corners, edge=2e-06, iload=0.005 | 1.257 | 1.27 | 1.287 | <= 1.32 | V | extracted core | met |
+| line_step_low_1us | 5 corners, edge=1e-06, iload=0 | 1.044 | 1.07 | 1.093 | >= 1.08 | V | extracted core | missed |
+| line_step_low_1us | 5 corners, edge=1e-06, iload=0.005 | 1.06 | 1.086 | 1.107 | >= 1.08 | V | extracted core | missed |
+| line_step_high_1us | 5 corners, edge=1e-06, iload=0 | 1.313 | 1.339 | 1.37 | <= 1.32 | V | extracted core | missed |
+| line_step_high_1us | 5 corners, edge=1e-06, iload=0.005 | 1.302 | 1.325 | 1.354 | <= 1.32 | V | extracted core | missed |
+| short_circuit_limit_low | 5 corners | 11.36 | 14.43 | 19.26 | >= 10 | mA | extracted core | met |
+| short_circuit_limit_high | 5 corners | 11.36 | 14.43 | 19.26 | <= 30 | mA | extracted core | met |
+| short_circuit_release_overshoot | 5 corners | 1.2 | 1.202 | 1.204 | <= 1.32 | V | extracted core | met |
+| short_circuit_release_settling | 5 corners | 1.315 | 2.015 | 2.804 | <= 20 | us | extracted core | met |
+| overload_release_overshoot | 5 corners, edge=1e-06, rover=50 | 1.203 | 1.203 | 1.23 | <= 1.32 | V | extracted core | met |
+| overload_release_overshoot | 5 corners, edge=1e-06, rover=100 | 1.201 | 1.214 | 1.223 | <= 1.32 | V | extracted core | met |
+| overload_release_settling | 5 corners, edge=1e-06, rover=50 | 1.575 | 1.841 | 2.208 | <= 20 | us | extracted core | met |
+| overload_release_settling | 5 corners, edge=1e-06, rover=100 | 1.52 | 1.782 | 2.132 | <= 20 | us | extracted core | met |
+| overload_release_overshoot_fast | 5 corners, edge=1e-07, rover=50 | 1.207 | 1.212 | 1.216 | <= 1.32 | V | extracted core | met |
+| overload_release_overshoot_fast | 5 corners, edge=1e-07, rover=100 | 1.205 | 1.254 | 1.365 | <= 1.32 | V | extracted core | missed |
+| overload_release_settling_fast | 5 corners, edge=1e-07, rover=50 | 0.9819 | 1.279 | 2.531 | <= 20 | us | extracted core | met |
+| overload_release_settling_fast | 5 corners, edge=1e-07, rover=100 | 0.8129 | 1.098 | 1.467 | <= 20 | us | extracted core | met |
+| load_release_overshoot | 5 corners, edge=1e-07, iload=0, rover=150 | 1.492 | 1.546 | 1.626 | <= 1.32 | V | extracted core | missed |
+| load_release_settling | 5 corners, edge=1e-07, iload=0, rover=150 | 1.321 | 1.87 | 2.647 | <= 20 | us | extracted core | met |
+| limit_loop_overshoot | 5 corners | 0.8003 | 0.8003 | 2.975 | <= 25 | % | extracted core | met |
+| limit_loop_ring_lobes | 5 corners | 0 | 0 | 0 | <= 1 | lobes | extracted core | met |
+| model_undershoot | 5 corners | 73.13 | 96.86 | 130.3 | <= 250 | mV | model, fitted from the extracted core | met |
+| model_phase_margin | 5 corners | 71.81 | 72.6 | 72.96 | >= 50 | deg | model, fitted from the extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.8, iload=0 | 1.242 | 1.25 | 1.259 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.8, iload=0.005 | 1.227 | 1.231 | 1.237 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.5, iload=0 | 1.246 | 1.253 | 1.262 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.5, iload=0.005 | 1.229 | 1.234 | 1.239 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.0, iload=0 | 1.25 | 1.257 | 1.266 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.0, iload=0.005 | 1.232 | 1.237 | 1.243 | <= 1.32 | V | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.8, iload=0 | 4.449 | 7.514 | 11.23 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.8, iload=0.005 | 4.494 | 7.558 | 11.29 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.5, iload=0 | 4.633 | 7.693 | 11.4 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.5, iload=0.005 | 4.68 | 7.735 | 11.46 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.0, iload=0 | 4.853 | 7.914 | 11.61 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.0, iload=0.005 | 4.899 | 7.955 | 11.67 | <= 20 | us | extracted core | met |
+| lockout_rising | 5 corners | 1.912 | 1.915 | 1.919 | <= 1.95 | V | schematic | met |
+| lockout_hysteresis | 5 corners | 0.05541 | 0.06057 | 0.0692 | >= 0.05 | V | schematic | met |
+| lockout_pass_level_low | 5 corners | 1.389 | 1.391 | 1.393 | >= 1.35 | V | schematic | met |
 | lockout_pass_level_high | 5 corners | 1.408 | 1.411 | 1.415 | <= 1.5 | V | schematic | met |
 | lockout_held_levels | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
+| quiescent_current_90ua | tt | 88.9 | 88.9 | 88.9 | <= 90 | uA | extracted core | met |
+| quiescent_current_80ua | tt | 88.9 | 88.9 | 88.9 | <= 80 | uA | extracted core | missed |
+| output_noise_25uvrms | 4 corners | 19.24 | 20.04 | 24.46 | <= 25 | uVrms | extracted core | met |
 <!-- end of characteristics -->
 
 The conditions of each row are those of its bench:
@@ -185,15 +208,15 @@ Each plot is written by `make plots` (`doc/plots.tcl`) from the run folders of t
 
 ## Line and load transients
 
-The line-step rows cover vin steps of 2.0 to 3.6 V and back with 5 us and 2 us edges while regulating, and 1 us edges as stretch rows. A falling vin needs v2 to fall with it, and at 0.8 V/us the gain stage's 8 uA sink is not enough, so the slew boost (`kholdo_slew_boost`) sinks the current of an 11 pF capacitor from vin out of v2 while vin falls. With 1 us edges the output stays within these ranges on the extracted core (`signoff sim signoff/kholdo.toml line_step --corner CORNER --at edge=1e-6 --at iload=0,5e-3`):
+The line-step rows cover vin steps of 2.0 to 3.6 V and back with 5 us and 2 us edges while regulating, and 1 us edges as stretch rows. A falling vin needs v2 to fall with it, and at 0.8 V/us the gain stage's 8 uA sink is not enough, so the slew boost (`kholdo_slew_boost`) sinks the current of an 11 pF capacitor from vin out of v2 while vin falls. With 1 us edges the output stays within these ranges on the extracted core, from the stretch rows `line_step_low_1us` and `line_step_high_1us` of the sign-off run of this revision:
 
 | corner | 0 mA | 5 mA |
 |---|---|---|
-| tt | 1.073 to 1.337 V | 1.088 to 1.324 V |
-| slow_cold | 1.063 to 1.349 V | 1.086 to 1.336 V |
-| slow_hot | 1.047 to 1.368 V | 1.063 to 1.353 V |
-| fast_cold | 1.095 to 1.312 V | 1.109 to 1.301 V |
-| fast_hot | 1.082 to 1.326 V | 1.094 to 1.312 V |
+| tt | 1.070 to 1.339 V | 1.086 to 1.325 V |
+| slow_cold | 1.060 to 1.351 V | 1.084 to 1.337 V |
+| slow_hot | 1.044 to 1.370 V | 1.060 to 1.354 V |
+| fast_cold | 1.093 to 1.313 V | 1.107 to 1.302 V |
+| fast_hot | 1.079 to 1.329 V | 1.091 to 1.313 V |
 
 The peak comes from the rising edge, where the gain stage must first swing v1 before it lifts v2. Keep vin edges at 2 us or slower while regulating. A dip below the lockout's falling threshold (about 1.85 V) is a brown-out: the regulator is held off with its bias on and restarts with the soft start when vin returns, as the brown-out rows show for dips to 1.8, 1.5 and 1.0 V with 2 us edges.
 

@@ -215,3 +215,22 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Failed: the first quiescent run after the 1:3 mirror still read 94.05 uA at tt with every block as its schematic.
 - Cause: the core's schematic for a --schematic run is build/layout/kholdo_core.spice, which only `make all` rebuilds, and only the leaf netlists had been made.
 - Fix: none needed in the circuit. Runs after a change to a core leaf start from `make all`.
+
+## Slew boost that started late
+- Failed: a common-gate sink on v2 with its gate on nbias and a diode clamp on the coupled node kept vout only within 1.010 to 1.336 V (line_step, slow_cold, 2 us edges, 5 mA, scratch deck). A wider sink gave 1.014 V and a 45 nA mirror sink on the coupled node 1.030 V.
+- Cause: the coupled node rested about 0.4 V from the sink's turn-on, so the boost started 0.5 us into the fall, and after a rising edge the node relaxed too slowly. Every picocoulomb that v2 lacks comes out of vout through Cm2, about 0.1 V a picocoulomb.
+- Fix: the sink's gate sits on a replica diode stack fed with about 10 nA, so the sink rests at 34 to 57 nA and conducts as soon as vin falls, and a PMOS copy gives that rest current back to v2. A gate bias taken from vout was also tried and dropped, since its rest current spread from 4 nA at slow_cold to 1.27 uA at fast_hot. A 2.7 pF capacitor from vin to v2 changed the lowest vout by 2.5 mV only.
+
+## Slew boost charged in power down
+- Failed: with the boost's gate capacitor left charged while en was low, the full-chip run at tt failed three checks. The sink drew 20 uA with en low and 35 uA in power down from v2, which the power-down switch holds at vin, and vout reached 0.20 V on the fast vin ramp. Without a wide NMOS on vss at the coupled node, `ramp_fast_vout_v` at fast_hot was 0.0983 V against its 0.1 V, since the coupled node fell to -0.23 V when vin collapsed and the sink pulled v2 down 37 mV before the next ramp (full_chip bench, extracted core).
+- Fix: a switch on off empties the gate in power down, and a wide NMOS with its gate on vss takes the coupling current when vin collapses.
+
+## Time step collapsing again with the slew boost
+- Failed: about one run in a hundred stopped with "timestep too small" on the lockout's and the pass-level comparator's edges (for example power_up at fast_cold with the 1 ms ramp, at 393 us, trouble at the en level shifter's inverted input), a different run each time the boost's sizes changed, and never the same runs without the boost.
+- Cause: not found in the boost, which only changes the time steps near those edges.
+- Fix: an absolute current tolerance of 1e-14 A in every run, with which every run of the configuration converged.
+
+## Compensation bench without a no-load operating point at slow_cold
+- Failed: with the slew boost, the v1 floor and the 1:3 mirror together, the compensation bench's operating point at no load failed at slow_cold (`signoff run signoff/kholdo.toml`, extracted core). A hint of the current limit's excess node at vin let it converge, but the same hint in the shared frame made the noise, supply-rejection, load-step and line-step operating points fail at slow_cold.
+- Cause: not found. The regulating solution is reached by Newton iteration from the node set, and which runs reach it changes with every node added.
+- Fix: only the compensation bench's operating-point deck carries the excess hint. Its rows hold at the five corners (phase agreement 0.92 to 1.37 deg).
