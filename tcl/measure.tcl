@@ -32,9 +32,6 @@ proc measure::read_table {path columns} {
         }
         lappend rows $fields
     }
-    if {[llength $rows] < 2} {
-        error "measure: $path: fewer than two rows"
-    }
     # ngspice can write a breakpoint twice with the same time, and the first of the two rows is kept
     set previous -Inf
     set kept {}
