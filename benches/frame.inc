@@ -36,6 +36,10 @@ rmeter atest 0 100meg
 * The operating point gets a hint of the regulating state, since without it the solution of the whole
 * regulator fails at some corners and falls back to ngspice's transient search. A bench that starts
 * off or unpowered clears regulating_hint.
+* Every logic node is hinted at its rail: the mode logic, the level shifters, the soft start's latch,
+* the bias start-up and the lockout's comparator outputs. Left at 0 V, the nodes that sit at vin
+* made Newton swing them through their gates' high gain, and the solution failed for some mismatch
+* samples.
 * Of the slew boost only the coupled node is hinted, since hints on its gate stack made the
 * solution fail at slow_cold.
 .if (regulating_hint)
@@ -43,6 +47,15 @@ rmeter atest 0 100meg
 + v(xdut.low_vin)=0 v(xdut.under_pass)=0 v(xdut.v1_low)=0 v(xdut.en_h)={vin_start} v(xdut.en_hb)=0
 + v(xdut.pbias)={vin_start-1} v(xdut.nbias)=0.8 v(xdut.v1)=0.8 v(xdut.v2)={vin_start-1} v(vout)=1.2 v(tap)=0.6
 + v(xdut.xslew_boost.coupled)=0.5
++ v(xdut.pass)=0 v(xdut.tsel)=0 v(xdut.tsel_b)={vin_start}
++ v(xdut.pass_on_h)=0 v(xdut.pass_on_hb)={vin_start} v(xdut.xshift_pass.in_b)={dvdd}
++ v(xdut.atest_on_h)=0 v(xdut.atest_on_hb)={vin_start} v(xdut.xshift_atest.in_b)={dvdd}
++ v(xdut.power_down_h)=0 v(xdut.power_down_hb)={vin_start} v(xdut.xshift_down.in_b)={dvdd}
++ v(xdut.xmode.admit_b)={vin_start} v(xdut.xmode.locked_b)={vin_start} v(xdut.xmode.pass_b)={vin_start}
++ v(xdut.xmode.pd_b)={vin_start} v(xdut.xmode.pass_on_b)={vin_start}
++ v(xdut.xsoft_start.armed)=0 v(xdut.xsoft_start.disarmed)={vin_start} v(xdut.xsoft_start.ramp)=0
++ v(xdut.xsoft_start.decayed)={vin_start} v(xdut.xsoft_start.top)={vin_start} v(xdut.xbias.started)={vin_start}
++ v(xdut.xuvlo.lock_ok)={vin_start} v(xdut.xuvlo.pass_ok)={vin_start}
 .endif
 
 * LOAD

@@ -4,9 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {kholdo_uvlo: under-voltage lockout, an rhigh divider of vin with two taps, each into an NMOS-input comparator against vref with a current-mirror output} -200 -760 0 0 0.3 0.3 {}
-T {tap1 sets the lockout (low_vin) and tap2 the pass level (under_pass). low_vin shorts RHYS while it is high and under_pass opens RPASSHYS while it is high, so each rising threshold lies above its falling one.} -200 -720 0 0 0.25 0.25 {}
-T {Only the tap side current, mirrored, pulls an ok node up, against the vref side device and a leaker. Without tail current both outputs read vin low. Every current comes from nbias, which power down holds at vss, and off_b opens the divider at its foot then, so the cell draws nothing in power down and both taps sit at vin, where the leakers hold both outputs high.} -200 -690 0 0 0.25 0.25 {}
+T {UNDER-VOLTAGE LOCKOUT AND PASS LEVEL} -200 -760 0 0 0.3 0.3 {}
+T {Without tail current each output reads its own safe state: low_vin reads vin low, and under_pass reads above the pass level, so pass on waits for the bias.} -200 -720 0 0 0.25 0.25 {}
 C {iopin.sym} -160 -640 0 0 {name=p1 lab=vin}
 C {iopin.sym} -160 -610 0 0 {name=p2 lab=vss}
 C {ipin.sym} -160 -580 0 0 {name=p3 lab=vref}
@@ -17,40 +16,40 @@ C {opin.sym} -80 -610 0 0 {name=p7 lab=under_pass}
 C {sg13g2_pr/rhigh.sym} 0 -400 0 0 {name=RPASSHYS w=0.5e-6 l=13.87e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=ph}
-T {about 41 kohm, 20 mV of pass-level hysteresis} 0 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {pass-level hysteresis} 0 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l3 lab=ph}
 C {lab_pin.sym} 100 -370 0 0 {name=l4 lab=t1}
-T {upper leg, 7 units of about 0.24 Mohm} 100 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {upper leg} 100 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l5 lab=t1}
 C {lab_pin.sym} 200 -370 0 0 {name=l6 lab=t2}
-C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -430 0 0 {name=l7 lab=t2}
 C {lab_pin.sym} 300 -370 0 0 {name=l8 lab=t3}
-C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l9 lab=t3}
 C {lab_pin.sym} 400 -370 0 0 {name=l10 lab=t4}
-C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -430 0 0 {name=l11 lab=t4}
 C {lab_pin.sym} 500 -370 0 0 {name=l12 lab=t5}
-C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -430 0 0 {name=l13 lab=t5}
 C {lab_pin.sym} 600 -370 0 0 {name=l14 lab=t6}
-C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=81.21e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -430 0 0 {name=l15 lab=t6}
 C {lab_pin.sym} 700 -370 0 0 {name=l16 lab=tap2}
-C {sg13g2_pr/rhigh.sym} 800 -400 0 0 {name=RMID1 w=0.5e-6 l=58.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 -400 0 0 {name=RMID1 w=0.5e-6 l=52.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -430 0 0 {name=l17 lab=tap2}
 C {lab_pin.sym} 800 -370 0 0 {name=l18 lab=m1}
 T {tap2 to tap1 sets the pass level} 800 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RMID2 w=0.5e-6 l=58.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RMID2 w=0.5e-6 l=52.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -430 0 0 {name=l19 lab=m1}
 C {lab_pin.sym} 900 -370 0 0 {name=l20 lab=tap1}
 C {sg13g2_pr/rhigh.sym} 1000 -400 0 0 {name=RBOT1 w=0.5e-6 l=78.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -430 0 0 {name=l21 lab=tap1}
 C {lab_pin.sym} 1000 -370 0 0 {name=l22 lab=b1}
-T {lower leg, 4 units; with the upper legs it sets the rising lockout threshold} 1000 -470 0 0 0.2 0.2 {}
+T {lower leg} 1000 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1100 -400 0 0 {name=RBOT2 w=0.5e-6 l=78.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -430 0 0 {name=l23 lab=b1}
 C {lab_pin.sym} 1100 -370 0 0 {name=l24 lab=b2}
@@ -63,7 +62,7 @@ C {lab_pin.sym} 1300 -370 0 0 {name=l28 lab=hys}
 C {sg13g2_pr/rhigh.sym} 1400 -400 0 0 {name=RHYS w=0.5e-6 l=15.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -430 0 0 {name=l29 lab=hys}
 C {lab_pin.sym} 1400 -370 0 0 {name=l30 lab=foot}
-T {about 45 kohm, 60 mV of lockout hysteresis, so a dip to 1.8 V locks out at every corner} 1400 -470 0 0 0.2 0.2 {}
+T {lockout hysteresis} 1400 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -400 0 0 {name=MHYS l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 0 {name=l133 lab=hys}
 C {lab_pin.sym} 1780 -400 0 0 {name=l134 lab=low_vin}
@@ -74,8 +73,8 @@ C {lab_pin.sym} 1620 -430 0 0 {name=l145 lab=foot}
 C {lab_pin.sym} 1580 -400 0 0 {name=l146 lab=off_b}
 C {lab_pin.sym} 1620 -370 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 1620 -400 0 0 {name=l148 lab=vss}
-T {opens the divider in power down; a few kohm on at 1.4 V of gate, a few mV of threshold} 1600 -500 0 0 0.2 0.2 {}
-T {shorts RHYS while locked out; a few kohm against 45 kohm} 1840 -450 0 0 0.2 0.2 {}
+T {opens the divider in power down} 1600 -500 0 0 0.2 0.2 {}
+T {shorts RHYS while locked out} 1840 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -400 0 0 {name=MPASSHYS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -430 0 0 {name=l137 lab=vin}
 C {lab_pin.sym} 2080 -400 0 0 {name=l138 lab=under_pass}
@@ -88,37 +87,37 @@ C {lab_pin.sym} 20 170 0 0 {name=l33 lab=lock_common}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=nbias}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
-T {1/5 of the 4u/4u nbias unit, about 0.3 uA, so low_vin follows a 2 us fall within 0.2 us} 40 150 0 0 0.2 0.2 {}
+T {1/5 of the nbias unit: sets how fast low_vin follows a falling vin} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MLOCKIN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l37 lab=lock_up}
 C {lab_pin.sym} -20 0 0 0 {name=l38 lab=tap1}
 C {lab_pin.sym} 20 30 0 0 {name=l39 lab=lock_common}
 C {lab_pin.sym} 20 0 0 0 {name=l40 lab=vss}
-T {wide, weak inversion: at W/L 1/4 the hv NMOS needs 0.73 V for 0.1 uA at ss, -20 C, above vref} 40 -50 0 0 0.2 0.2 {}
+T {wide, in weak inversion, so the pair works with its gates at vref} 40 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MLOCKREF l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l41 lab=lock_ok}
 C {lab_pin.sym} 280 0 0 0 {name=l42 lab=vref}
 C {lab_pin.sym} 320 30 0 0 {name=l43 lab=lock_common}
 C {lab_pin.sym} 320 0 0 0 {name=l44 lab=vss}
-T {matches MLOCKIN; its drain is the comparator output and pulls lock_ok down} 340 -50 0 0 0.2 0.2 {}
+T {matches MLOCKIN} 340 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MLOCKUPDIODE l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 0 {name=l45 lab=vin}
 C {lab_pin.sym} -20 -180 0 0 {name=l46 lab=lock_up}
 C {lab_pin.sym} 20 -150 0 0 {name=l47 lab=lock_up}
 C {lab_pin.sym} 20 -180 0 0 {name=l48 lab=vin}
-T {W/L 2 keeps the drop near 0.8 V, so the pair still works at 1.4 V of vin} 40 -230 0 0 0.2 0.2 {}
+T {W/L 2 for headroom at 1.4 V of vin} 40 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -180 0 0 {name=MLOCKUP l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -210 0 0 {name=l53 lab=vin}
 C {lab_pin.sym} 580 -180 0 0 {name=l54 lab=lock_up}
 C {lab_pin.sym} 620 -150 0 0 {name=l55 lab=lock_ok}
 C {lab_pin.sym} 620 -180 0 0 {name=l56 lab=vin}
-T {1:1, the only pull-up of lock_ok: the tap1 side current} 640 -230 0 0 0.2 0.2 {}
+T {1:1} 640 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MLOCKLEAK l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l69 lab=lock_ok}
 C {lab_pin.sym} 1180 200 0 0 {name=l70 lab=tap1}
 C {lab_pin.sym} 1220 230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l72 lab=vss}
-T {leaker, about 15 nA at 3 V and 0.4 nA at the threshold; wins over the off pull-up when there is no tail current} 1240 150 0 0 0.2 0.2 {}
+T {leaker to vss: low_vin reads vin low without tail current} 1240 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -180 0 0 {name=MLOCKOUTP l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -210 0 0 {name=l75 lab=vin}
 C {lab_pin.sym} 1480 -180 0 0 {name=l76 lab=lock_ok}
@@ -130,26 +129,26 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l79 lab=low_vin}
 C {lab_pin.sym} 1480 0 0 0 {name=l80 lab=lock_ok}
 C {lab_pin.sym} 1520 30 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1520 0 0 0 {name=l82 lab=vss}
-T {minimum hv NMOS; the inverter drives one gate of the mode logic and MHYS} 1540 -50 0 0 0.2 0.2 {}
+T {minimum hv NMOS} 1540 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -180 0 0 {name=CLOWVIN model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -210 0 0 {name=l141 lab=vin}
 C {lab_pin.sym} 1800 -150 0 0 {name=l142 lab=low_vin}
-T {75 fF to vin: low_vin follows a ramp from 0 V while the inverter is still too weak (below 0.8 V at ss, -20 C)} 1820 -190 0 0 0.2 0.2 {}
+T {low_vin follows a vin ramp from 0 V while the inverter is too weak to drive it} 1820 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -180 0 0 {name=CSPEED model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -210 0 0 {name=l143 lab=vin}
 C {lab_pin.sym} 2100 -150 0 0 {name=l144 lab=tap1}
-T {124 fF across the upper legs against the leakers' and the pair's gates on tap1. Without it tap1 lags a 2 us fall by 50 mV and a dip to 1.8 V locks out only after the wound-up loop has overshot} 2120 -190 0 0 0.2 0.2 {}
+T {tap1 follows a 2 us fall of vin, so a dip to 1.8 V locks out before the loop overshoots} 2120 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 420 0 0 {name=CSPEED2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 390 0 0 {name=l149 lab=vin}
 C {lab_pin.sym} 2100 450 0 0 {name=l150 lab=tap2}
-T {38 fF across the upper legs against the pair's gate on tap2, so tap2 follows a vin ramp} 2120 410 0 0 0.2 0.2 {}
+T {tap2 follows a vin ramp} 2120 410 0 0 0.2 0.2 {}
 T {PASS-LEVEL COMPARATOR} 0 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MPASSTAIL l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l83 lab=pass_common}
 C {lab_pin.sym} -20 800 0 0 {name=l84 lab=nbias}
 C {lab_pin.sym} 20 830 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l86 lab=vss}
-T {as MLOCKTAIL: under_pass must follow a vin that rises out of pass on within 0.3 us} 40 750 0 0 0.2 0.2 {}
+T {as MLOCKTAIL} 40 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MPASSIN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l87 lab=pass_up}
 C {lab_pin.sym} -20 600 0 0 {name=l88 lab=tap2}
@@ -174,12 +173,23 @@ C {lab_pin.sym} 580 420 0 0 {name=l104 lab=pass_up}
 C {lab_pin.sym} 620 450 0 0 {name=l105 lab=pass_ok}
 C {lab_pin.sym} 620 420 0 0 {name=l106 lab=vin}
 T {as MLOCKUP} 640 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MPASSLEAK l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 0 {name=l119 lab=pass_ok}
-C {lab_pin.sym} 1180 800 0 0 {name=l120 lab=tap1}
-C {lab_pin.sym} 1220 830 0 0 {name=l121 lab=vss}
-C {lab_pin.sym} 1220 800 0 0 {name=l122 lab=vss}
-T {as MLOCKLEAK} 1240 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 700 0 0 {name=MPASSLEAK l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 0 {name=l119 lab=vin}
+C {lab_pin.sym} 1180 700 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 1220 730 0 0 {name=l121 lab=pass_leak1}
+C {lab_pin.sym} 1220 700 0 0 {name=l122 lab=vin}
+T {leaker to vin: under_pass reads above the pass level without tail current} 1240 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MPASSLEAK2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l210 lab=pass_leak1}
+C {lab_pin.sym} 1180 800 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 1220 830 0 0 {name=l212 lab=pass_leak2}
+C {lab_pin.sym} 1220 800 0 0 {name=l213 lab=vin}
+T {three in series, so the tail still overcomes them at low vin, where it is weakest} 1240 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MPASSLEAK3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l214 lab=pass_leak2}
+C {lab_pin.sym} 1180 900 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 1220 930 0 0 {name=l216 lab=pass_ok}
+C {lab_pin.sym} 1220 900 0 0 {name=l217 lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 420 0 0 {name=MPASSOUTP l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 390 0 0 {name=l125 lab=vin}
 C {lab_pin.sym} 1480 420 0 0 {name=l126 lab=pass_ok}
@@ -193,6 +203,6 @@ C {lab_pin.sym} 1520 630 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1520 600 0 0 {name=l132 lab=vss}
 T {as MLOCKOUTN} 1540 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 420 0 0 {name=CUNDERPASS model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 390 0 0 {name=l143 lab=vin}
-C {lab_pin.sym} 1800 450 0 0 {name=l144 lab=under_pass}
-T {as CLOWVIN} 1820 410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 390 0 0 {name=l218 lab=vin}
+C {lab_pin.sym} 1800 450 0 0 {name=l219 lab=pass_ok}
+T {pass_ok follows a vin ramp from 0 V, so under_pass stays low} 1820 410 0 0 0.2 0.2 {}
