@@ -17,33 +17,33 @@ C {sg13g2_pr/rhigh.sym} 0 -400 0 0 {name=RPASSHYS w=0.5e-6 l=13.87e-6 model=rhig
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=ph}
 T {pass-level hysteresis} 0 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=RTOP1 w=0.5e-6 l=82.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l3 lab=ph}
 C {lab_pin.sym} 100 -370 0 0 {name=l4 lab=t1}
 T {upper leg} 100 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 -400 0 0 {name=RTOP2 w=0.5e-6 l=82.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l5 lab=t1}
 C {lab_pin.sym} 200 -370 0 0 {name=l6 lab=t2}
-C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RTOP3 w=0.5e-6 l=82.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -430 0 0 {name=l7 lab=t2}
 C {lab_pin.sym} 300 -370 0 0 {name=l8 lab=t3}
-C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RTOP4 w=0.5e-6 l=82.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l9 lab=t3}
 C {lab_pin.sym} 400 -370 0 0 {name=l10 lab=t4}
-C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 500 -400 0 0 {name=RTOP5 w=0.5e-6 l=82.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -430 0 0 {name=l11 lab=t4}
 C {lab_pin.sym} 500 -370 0 0 {name=l12 lab=t5}
-C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=RTOP6 w=0.5e-6 l=82.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -430 0 0 {name=l13 lab=t5}
 C {lab_pin.sym} 600 -370 0 0 {name=l14 lab=t6}
-C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=83.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 -400 0 0 {name=RTOP7 w=0.5e-6 l=82.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -430 0 0 {name=l15 lab=t6}
 C {lab_pin.sym} 700 -370 0 0 {name=l16 lab=tap2}
-C {sg13g2_pr/rhigh.sym} 800 -400 0 0 {name=RMID1 w=0.5e-6 l=52.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 -400 0 0 {name=RMID1 w=0.5e-6 l=55.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -430 0 0 {name=l17 lab=tap2}
 C {lab_pin.sym} 800 -370 0 0 {name=l18 lab=m1}
 T {tap2 to tap1 sets the pass level} 800 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RMID2 w=0.5e-6 l=52.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=RMID2 w=0.5e-6 l=55.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -430 0 0 {name=l19 lab=m1}
 C {lab_pin.sym} 900 -370 0 0 {name=l20 lab=tap1}
 C {sg13g2_pr/rhigh.sym} 1000 -400 0 0 {name=RBOT1 w=0.5e-6 l=78.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -173,23 +173,12 @@ C {lab_pin.sym} 580 420 0 0 {name=l104 lab=pass_up}
 C {lab_pin.sym} 620 450 0 0 {name=l105 lab=pass_ok}
 C {lab_pin.sym} 620 420 0 0 {name=l106 lab=vin}
 T {as MLOCKUP} 640 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 700 0 0 {name=MPASSLEAK l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 670 0 0 {name=l119 lab=vin}
-C {lab_pin.sym} 1180 700 0 0 {name=l120 lab=vss}
-C {lab_pin.sym} 1220 730 0 0 {name=l121 lab=pass_leak1}
-C {lab_pin.sym} 1220 700 0 0 {name=l122 lab=vin}
-T {leaker to vin: under_pass reads above the pass level without tail current} 1240 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MPASSLEAK2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 0 {name=l210 lab=pass_leak1}
-C {lab_pin.sym} 1180 800 0 0 {name=l211 lab=vss}
-C {lab_pin.sym} 1220 830 0 0 {name=l212 lab=pass_leak2}
-C {lab_pin.sym} 1220 800 0 0 {name=l213 lab=vin}
-T {three in series, so the tail still overcomes them at low vin, where it is weakest} 1240 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MPASSLEAK3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 0 {name=l214 lab=pass_leak2}
-C {lab_pin.sym} 1180 900 0 0 {name=l215 lab=vss}
-C {lab_pin.sym} 1220 930 0 0 {name=l216 lab=pass_ok}
-C {lab_pin.sym} 1220 900 0 0 {name=l217 lab=vin}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MPASSLEAK l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l119 lab=vin}
+C {lab_pin.sym} 1180 800 0 0 {name=l120 lab=nbias}
+C {lab_pin.sym} 1220 830 0 0 {name=l121 lab=pass_ok}
+C {lab_pin.sym} 1220 800 0 0 {name=l122 lab=vin}
+T {leaker to vin, on while nbias is low: under_pass reads above the pass level without tail current, and the running bias turns it nearly off at the pass level} 1240 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 420 0 0 {name=MPASSOUTP l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 390 0 0 {name=l125 lab=vin}
 C {lab_pin.sym} 1480 420 0 0 {name=l126 lab=pass_ok}
