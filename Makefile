@@ -14,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematic/*.sch)
 NETLISTS := $(patsubst schematic/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl stimulus test tcltest signoff clean
+.PHONY: all netlists rtl stimulus test tcltest signoff $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%) clean
 
 all: netlists rtl stimulus metered layout model
 
@@ -110,17 +110,19 @@ rules: $(BUILD)/layout/kholdo_core.gds
 	$(PYTHON_EXE) rules/layout_rules.py $< kholdo_core
 
 # TESTS
+# With make -k -j the tests, the rule script and every configuration run side by side, and each
+# configuration runs whole even after another fails.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all tcltest rules signoff
 
 tcltest:
 	tclsh tests/all.tcl
 
-# Every configuration runs whole, even after one fails, and the make fails if any did.
-signoff: all
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; signoff run $$config || status=1; \
-	done; exit $$status
+signoff: $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: all
+	signoff run signoff/$*.toml
 
 # CROSSINGS
 # Run once outside CI. A missed row still gives its table, doc/crossings_runs.md, which lists every run.

@@ -252,6 +252,23 @@ test supply_rejection-2 {an output below its target gives no rejection figure} -
     list [figure_of $output psrr_1k_db] [string match "*vout is 1.15 V*" $output]
 } -result {{no psrr_1k_db} 1}
 
+proc accuracy_run {name {printed {}}} {
+    run_folder $name [dict create run.sp "* accuracy\n.param target=1.2 iload=5m\n" run.log $::normal_log \
+        operating_point.txt $printed]
+}
+
+test accuracy-1 {an output 6 mV high and one 12 mV low read 0.5% and 1%} -body {
+    list [format %.3f [figure_of [post [accuracy_run accuracy_high [printed_vout 1.206]] accuracy] vout_error_pct]] \
+        [format %.3f [figure_of [post [accuracy_run accuracy_low [printed_vout 1.188]] accuracy] vout_error_pct]]
+} -result {0.500 1.000}
+
+test accuracy-2 {a missing or garbled operating point gives no figure} -body {
+    set dir [accuracy_run accuracy_missing [printed_vout 1.2]]
+    file delete [file join $dir operating_point.txt]
+    list [figure_of [post $dir accuracy] vout_error_pct] \
+        [figure_of [post [accuracy_run accuracy_garbled "v(vout) = 1,2\n"] accuracy] vout_error_pct]
+} -result {{no vout_error_pct} {no vout_error_pct}}
+
 test quiescent-1 {a regulating run gives its current and the current of each block} -body {
     set output [post [quiescent_run quiescent_good 1.2] quiescent]
     concat [format %.3f [figure_of $output iq_ua]] [figure_of $output vout_v] [lmap block {
@@ -512,6 +529,66 @@ test limit_loop-4 {a missing output table gives no figure} -body {
     figure_of [post $dir limit_loop] ring_lobes
 } -result {no ring_lobes}
 
+# A dip of vin from 30 us with 2 us edges, held 20 us, so vin is back at 54 us. vout sags to 1.0 V
+# during the dip, and from 54 us comes back as 1.2 + 0.05 exp(-t / 1 us), which peaks at 1.25 V and
+# comes within 1% after 1 us times ln(0.05 / 0.012), or 1.43 us. A change sets vout to a level
+# between two times in us.
+proc brown_out_run {name {changes {}}} {
+    set output "time v(vout)\n"
+    for {set k 0} {$k <= 1900} {incr k} {
+        set us [expr {$k * 0.05}]
+        if {$us < 30} {
+            set vout 1.2
+        } elseif {$us < 54} {
+            set vout 1.0
+        } else {
+            set vout [expr {1.2 + 0.05 * exp(-($us - 54))}]
+        }
+        foreach {wave value} $changes {
+            lassign $value from to level
+            if {$us >= $from && $us < $to} { set $wave $level }
+        }
+        append output [format "%.10e %.10e\n" [expr {$us * 1e-6}] $vout]
+    }
+    run_folder $name [dict create run.sp "* brown out\n.param target=1.2 iload=0 dip=1.0 edge=2u dip_at=30u dip_length=20u flat_window=10u\n" \
+        run.log $::normal_log vout.txt $output]
+}
+
+test brown_out-1 {the peak after vin returns and the settling from the end of its rising edge} -body {
+    set output [post [brown_out_run brown_out_good] brown_out]
+    list [format %.3f [figure_of $output vout_max_v]] [expr {abs([figure_of $output settle_us] - log(0.05 / 0.012)) < 0.06}]
+} -result {1.250 1}
+
+test brown_out-2 {a peak during the dip counts, and the sag in the dip is no settling time} -body {
+    set output [post [brown_out_run brown_out_peak {vout {40 41 1.3}}] brown_out]
+    list [figure_of $output vout_max_v] [expr {abs([figure_of $output settle_us] - log(0.05 / 0.012)) < 0.06}]
+} -result {1.3 1}
+
+test brown_out-3 {a disturbance 10 us after the return is counted from the end of the edge, not its start} -body {
+    set output [post [brown_out_run brown_out_late {vout {64 64.5 1.1}}] brown_out]
+    format %.2f [figure_of $output settle_us]
+} -result {10.45}
+
+test brown_out-4 {an output that stays low after vin returns gives no settling} -body {
+    set output [post [brown_out_run brown_out_stuck {vout {54 95.1 1.0}}] brown_out]
+    list [figure_of $output settle_us] [string match "*rests at 1.0*, not within 2.0% of 1.2*" $output]
+} -result {{no settle_us} 1}
+
+test brown_out-5 {a garbled output table gives no figure} -body {
+    set dir [brown_out_run brown_out_garbled]
+    set channel [open [file join $dir vout.txt] a]
+    puts $channel "9.6e-5 1.2x"
+    close $channel
+    set output [post $dir brown_out]
+    list [figure_of $output vout_max_v] [figure_of $output settle_us]
+} -result {{no vout_max_v} {no settle_us}}
+
+test brown_out-6 {a missing output table gives no figure} -body {
+    set dir [brown_out_run brown_out_missing]
+    file delete [file join $dir vout.txt]
+    figure_of [post $dir brown_out] vout_max_v
+} -result {no vout_max_v}
+
 # TRANSIENT FALLBACK
 # Every bench of the configuration with a deck runs post.tcl under its own name, and its post
 # refuses a run whose log shows the fallback. The compensation bench checks its own runs.
@@ -546,9 +623,12 @@ test fallback-1 {every deck bench has a post of post.tcl under its own name} -bo
             lappend wrong $name
         }
     }
-    # the 14 deck benches of the configuration, so that a file the reader misses cannot pass
-    list [expr {$count >= 14}] $wrong
-} -result {1 {}}
+    # counted a second way, from the deck lines alone, so that an entry the reader misses cannot pass
+    set channel [open [file join $::root signoff kholdo.toml] r]
+    set decks [regexp -all -line {^deck\s*=} [read $channel]]
+    close $channel
+    list [expr {$count == $decks}] [expr {$count > 0}] $wrong
+} -result {1 1 {}}
 
 test fallback-2 {every deck bench refuses a run from the transient fallback} -body {
     set accepted {}

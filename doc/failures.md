@@ -234,3 +234,18 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Failed: with the slew boost, the v1 floor and the 1:3 mirror together, the compensation bench's operating point at no load failed at slow_cold (`signoff run signoff/kholdo.toml`, extracted core). A hint of the current limit's excess node at vin let it converge, but the same hint in the shared frame made the noise, supply-rejection, load-step and line-step operating points fail at slow_cold.
 - Cause: not found. The regulating solution is reached by Newton iteration from the node set, and which runs reach it changes with every node added.
 - Fix: only the compensation bench's operating-point deck carries the excess hint. Its rows hold at the five corners (phase agreement 0.92 to 1.37 deg).
+
+## Pass mode admitted while the bias restarts
+- Failed: with pass on stored at vin 3.0 V (tt) or 3.6 V (fast_hot), no load, releasing en, releasing power down, or writing pass on straight after power down gave `pass` for 0.11 to 0.13 us, and vout followed vin to 3.0 and 3.6 V (design review of the protected regulator, S1).
+- Cause: off_b rises about 0.1 us before nbias. Without tail current the pass-level comparator's leaker pulled pass_ok to vss, which reads "under the pass level", so the mode logic admitted pass on until the comparator woke up. The 800 um pass device charges 100 pF to vin within nanoseconds.
+- Fix: the pass-level leaker now pulls pass_ok to vin, so under_pass reads "above the pass level" without tail current, and its ramp capacitor sits on pass_ok. The lockout output keeps its own safe state, vin low.
+
+## Pass-level leaker as a three-device stack
+- Failed: a leaker of one PMOS with its gate on vss lowered the falling pass level to 1.316 V at slow_cold, under the 1.35 V limit, since the tail is weakest there (lockout bench at five corners). A stack of three such devices kept the level inside its window, but one of eight mismatch samples of the brown-out bench at fast_hot stopped with "timestep too small" at 52.6 us, as the pass-level comparator switched on vin's return, and the lockout bench at fast_cold stopped in the same way on the 1 us ramp to 1.3 V. The same brown-out sample ran through with the stack's two inner devices shorted out and every mismatch draw kept.
+- Cause: the stack's inner nodes are held only by subthreshold channels of 100 um, and the time-step control failed on them as pass_ok moved.
+- Fix: one PMOS whose gate is nbias. It is fully on while the bias is off and nearly off at the pass level once the bias runs, so the pass level is set by the comparator alone. The divider taps were moved to centre the level in its window (1.396 to 1.452 V over the corners, lockout bench without mismatch), and every brown-out sample at fast_hot then ran.
+
+## Regulating operating point that failed for some mismatch samples
+- Failed: the loop bench at tt with 16 samples had no operating point for sample 9 at 0.1 and 5 mA, and an operating-point deck of the whole regulator failed in 9 of 320 runs over the five corners and 32 samples, after gmin stepping, the 100-step source ladder and ngspice's transient search (loop bench and a scratch operating-point deck, extracted core). Every node read NaN after the first Newton iterations, so the en level shifter's inverted input, the first row of ngspice's table, was named in the log without being the cause.
+- Cause: the node set hinted the regulating levels of the loop and of a few logic nodes, and left the other logic nodes at 0 V: the mode logic's inner gates, the inactive level shifters, the soft start's latch, the bias start-up and the lockout's comparator outputs. Many of them sit at vin, and Newton swung them through their gates' high gain. Three routes to a solution (one more node hinted, the slew boost's coupled node forced, a 100 us supply ramp) gave the same node voltages within 10 uV, so the solution itself is single.
+- Fix: every logic node is hinted at its rail in the shared frame. The same deck then converged in all 320 runs, 4 of them after gmin stepping, and in all 160 runs at vin 2.0 and 3.6 V. The accuracy bench reads its output from the operating point again, instead of a 40 us run from en low.
