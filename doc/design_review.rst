@@ -13,10 +13,10 @@ the model's planted fault added case L5. The signed-off regulator was then
 driven through supply edges, mode changes and faults (P1 to P11), and the
 plan's new parts were read once more (Q1 to Q5). The protected regulator was
 reviewed in the same way (S1 to S12) and its revised plan read once more (T1 to
-T8). Rows S2, S4, S7 and T1 to T8 that concern the gate driver, the current
-limit's loop and the current target are below; the other S and T cases come
-with later work. A row whose repair comes with later work names its entry in
-``signoff/pending``.
+T8). Rows S2, S3, S4, S7 and T1 to T8 that concern the gate driver, the
+model's fault, the current limit's loop and the current target are below; the
+other S and T cases come with later work. A row whose repair comes with later
+work names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -255,12 +255,14 @@ with later work. A row whose repair comes with later work names its entry in
      - minor
      - It is no failure. The transistors meet every row with it (134.7 mV of
        undershoot at slow_hot), so no check should catch it, and it is not a
-       planted fault. The model-moving circuit fault is the bias resistor
-       drawn twice as long, which the model follows to 284 mV at slow_hot.
-       With the current limit, whose level follows the bias, that fault also
-       leaves the regulator short of 5 mA at the cold corners, which stops the
-       model bench there, so it is caught on the transistors' undershoot.
-     - fault ``bias_resistor_doubled`` (``undershoot``)
+       planted fault. The circuit fault that moves the model is the divider
+       drawn with the lockout's resistor unit (see S3). The bias resistor
+       drawn twice as long also takes the current limit, whose level follows
+       the bias, down to 3.7 to 6.3 mA. The regulator then falls short of
+       5 mA at every corner and the model bench stops, so that fault is
+       caught on the transistors' undershoot.
+     - faults ``divider_lockout_units`` (``model_phase_margin``) and
+       ``bias_resistor_doubled`` (``undershoot``)
    * - P1
      - en high, vin dipping to 1.2 V for 20 us with 1 us edges brings vout
        back up to 1.91 V at tt and 1.77 V at slow_cold. The soft start is
@@ -405,6 +407,20 @@ with later work. A row whose repair comes with later work names its entry in
      - ``overload_release_overshoot``, ``overload_release_settling`` (50 and
        100 ohm, 1 us edges, every corner); 100 ns edges and an 8 mA load
        dropped in 100 ns as stretch rows
+   * - S3
+     - No circuit fault was caught on a row of the model. The bias resistor
+       drawn twice as long leaves the regulator short of 5 mA, which stops
+       the model bench.
+     - serious
+     - The bias fault stays on the transistors' undershoot. A second circuit
+       fault draws the feedback divider's units with the lockout divider's
+       rhigh unit, so each leg is about 1.1 Mohm instead of 36 kohm at tt and
+       the tap's pole comes down near the crossover. The regulator still
+       carries 5 mA at every corner, and the model's phase margin falls to
+       47.2, 44.6 and 43.8 degrees at tt, slow_cold and fast_cold (51.2 and
+       50.4 at slow_hot and fast_hot). The transistors' loop bench gives 41.1
+       to 50.2 degrees over the corners at 0.1 and 5 mA with it.
+     - fault ``divider_lockout_units`` (``model_phase_margin``)
    * - S4
      - The current limit closes a loop whose stability no bench showed.
      - moderate

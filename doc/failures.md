@@ -103,7 +103,7 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 ## A pass device of 20 fingers caught by no row
 - Tried as the circuit fault that must move the model: the pass device drawn with 20 fingers instead of 40, in a copy of the netlist run through the model bench by hand at tt and fast_cold (extracted core). The model follows it (pass gm at 5 mA from 21.3 to 15.4 mS at tt, and the model's undershoot from 95.7 to 124.5 mV against 103.7 to 134.7 mV on the transistors), but every row still holds. A pass device ten times larger lowers the undershoot, and one ten times smaller goes into dropout at 2.0 V, where the regulator's levels cannot be held and the model bench fails rather than catching it.
-- So the planted fault is the beta multiplier's resistor drawn twice as long (`bias_resistor_doubled`). Every fitted bias current falls to about a third (the gain stage's load from 8.6 to 3.1 uA at tt), and the model's undershoot reaches 254 mV at slow_cold and 285 mV at slow_hot, so `model_undershoot` catches it. The transistors give 263 and 298 mV there (model bench on a copy of the netlist, extracted core). The fault check of `signoff run signoff/kholdo.toml` gives the same 285 mV.
+- So the planted fault became the beta multiplier's resistor drawn twice as long (`bias_resistor_doubled`). Every fitted bias current fell to about a third (the gain stage's load from 8.6 to 3.1 uA at tt), and the model's undershoot reached 254 mV at slow_cold and 285 mV at slow_hot, against 263 and 298 mV on the transistors (model bench on a copy of the netlist, extracted core). The fault check of `signoff run signoff/kholdo.toml` gave the same 285 mV. This held only until the current limit, whose level follows the bias, came in. The note on the bias fault no longer caught through the model gives what followed.
 
 ## No current limit
 - Failed: with vout shorted to vss through 1 ohm at vin 3.6 V, the pass device carried 154.6 mA, and when the short opened vout reached 3.16 V (short_circuit bench at tt without a limit, schematic leaves with the extracted core).
@@ -194,7 +194,8 @@ Each entry is a failure met while the first circuit was built, with its cause an
 ## Bias fault no longer caught through the model
 - Failed: the fault check of `bias_resistor_doubled` against `model_undershoot` counted no catch, because the model bench stopped at slow_cold and fast_cold (`signoff run signoff/kholdo.toml`, faults, extracted core). The regulating operating point at 5 mA did not converge, and once the bench read it from a transient, the fitted model's loop gain was zero at slow_cold.
 - Cause: the current limit is set by the bias. With the bias at a third, it limits near 5 mA at the cold corners, where the regulator settles at 1.187 V with v1 at 0.08 V, and a model fitted there has its input stage saturated.
-- Fix: the model bench reads the regulating state at the end of a run from enable into a resistive load, so it no longer depends on the whole regulator's operating point, and the fault is caught on the transistors' `undershoot` (291 mV at slow_cold, 295 mV at slow_hot, runs of the load_step bench on a patched copy). The model still follows it, to 284 mV at slow_hot (model bench on the patched copy).
+- Fix: the model bench reads the regulating state at the end of a run from enable into a resistive load, so it no longer depends on the whole regulator's operating point, and the fault is caught on the transistors' `undershoot` (291 mV at slow_cold, 295 mV at slow_hot, runs of the load_step bench on a patched copy). The model then still followed it, to 284 mV at slow_hot (model bench on the patched copy).
+- Rerun with the divider fault added: with the bias fault the limit lies between 3.67 mA at slow_cold and 6.32 mA at fast_hot (short_circuit bench at the five corners on a patched copy, extracted core), vout sits at 1.01 to 1.15 V at 5 mA in the model bench's regulating run, and the bench stops in its input-stage fit at every corner ("the curve never reaches 0.0"). The transistors' undershoot is 668 mV at tt, 1709 mV at slow_cold, 303 mV at slow_hot, 1559 mV at fast_cold and 187 mV at fast_hot (load_step bench on the patched copy), so `undershoot` still catches the fault. The circuit fault that the model catches is now the divider drawn with the lockout's resistor unit (`divider_lockout_units`, on `model_phase_margin`).
 
 ## v1 floor below the 1:3 gain stage
 - Failed: a floor fed from vin and set by a replica of the gain-stage input at 8u/16u sat 182 mV under v1's working level, and the output still reached 1.281 V on the release of a 100 ohm overload at slow_cold. At 8u/32u the rows passed, but the follower leaked about 0.1 uA into v1 in regulation, which put vout 1.2 to 1.5 mV low, raised the undershoot at slow_hot from 137.2 to 140.4 mV and stopped the model bench's fit at tt ("the curve never reaches 0.0", since the input stage's output conductance is only about 0.46 uS) (overload, load_step and model benches, extracted core with the 1:1 gain stage).
