@@ -249,4 +249,9 @@ Each entry is a failure met while the first circuit was built, with its cause an
 ## Regulating operating point that failed for some mismatch samples
 - Failed: the loop bench at tt with 16 samples had no operating point for sample 9 at 0.1 and 5 mA, and an operating-point deck of the whole regulator failed in 9 of 320 runs over the five corners and 32 samples, after gmin stepping, the 100-step source ladder and ngspice's transient search (loop bench and a scratch operating-point deck, extracted core). Every node read NaN after the first Newton iterations, so the en level shifter's inverted input, the first row of ngspice's table, was named in the log without being the cause.
 - Cause: the node set hinted the regulating levels of the loop and of a few logic nodes, and left the other logic nodes at 0 V: the mode logic's inner gates, the inactive level shifters, the soft start's latch, the bias start-up and the lockout's comparator outputs. Many of them sit at vin, and Newton swung them through their gates' high gain. Three routes to a solution (one more node hinted, the slew boost's coupled node forced, a 100 us supply ramp) gave the same node voltages within 10 uV, so the solution itself is single.
-- Fix: every logic node is hinted at its rail in the shared frame. The same deck then converged in all 320 runs, 4 of them after gmin stepping, and in all 160 runs at vin 2.0 and 3.6 V. The accuracy bench reads its output from the operating point again, instead of a 40 us run from en low.
+- Fix: every logic node is hinted at its rail in the shared frame. The same deck then converged in all 320 runs, 10 of them after gmin stepping, and in all 160 runs at vin 2.0 and 3.6 V (with the pass-level leaker gated by nbias). The accuracy bench reads its output from the operating point again, instead of a 40 us run from en low.
+
+## Circuit faults that moved no model row
+- Tried as the circuit fault that the model must catch, each on a patched copy through the model bench at slow_hot and fast_cold (extracted core). The pass device and its sense finger at 1 um of length gave a model undershoot of 231.7 mV at slow_hot (256.2 mV on the transistors) and 119.6 mV at fast_cold, since the undershoot is set mostly by the gain stage's sink. Divider units ten times as long left the model's phase margin at 57.3 and 50.5 degrees, and divider units of rhigh at the rppd size at 68.7 and 65.6 degrees. Bias mirrors drawn with two units instead of four stopped the bench, because the current limit follows the bias and fell under 5 mA.
+- A pass device twice as large lowers the model's undershoot (130 to 100 mV at slow_hot with the parameters edited by hand), so it cannot be the fault either.
+- The fault kept is the divider drawn with the lockout's rhigh unit. Each leg grows to about 1.1 Mohm at tt, the tap's pole with the fb input falls to about 0.7 MHz, and the model's phase margin falls to 47.2, 44.6 and 43.8 degrees at tt, slow_cold and fast_cold (51.2 and 50.4 at slow_hot and fast_hot), while the regulator still carries 5 mA everywhere (model, load_step and accuracy benches on the patched copy).
