@@ -13,10 +13,8 @@ the model's planted fault added case L5. The signed-off regulator was then
 driven through supply edges, mode changes and faults (P1 to P11), and the
 plan's new parts were read once more (Q1 to Q5). The protected regulator was
 reviewed in the same way (S1 to S12) and its revised plan read once more (T1 to
-T8). Rows S2, S3, S4, S7 and T1 to T8 that concern the gate driver, the
-model's fault, the current limit's loop and the current target are below; the
-other S and T cases come with later work. A row whose repair comes with later
-work names its entry in ``signoff/pending``.
+T8). A row whose repair comes with later work names its entry in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -245,10 +243,8 @@ work names its entry in ``signoff/pending``.
      - serious
      - The model uses I = Is ln²(1 + exp((Vsg - Vt)/(2 n UT))) fitted to a
        DC sweep of the pass device from 0.05 to 6 mA, with Cgs and Cgd read
-       from the gate's own current at both ends of the step. The model's
-       undershoot lies 6.4 to 8.4% under the transistors' over the corners.
-     - ``model_agreement`` (7.2% at tt); tests/model.test (gm at 0.15, 1 and
-       5 mA)
+       from the gate's own current at both ends of the step.
+     - ``model_agreement`` (tt); tests/model.test (gm at 0.15, 1 and 5 mA)
    * - L5
      - A pass device drawn with 20 fingers instead of 40 moves the model (gm
        at 5 mA from 21.3 to 15.4 mS) but no row.
@@ -292,19 +288,18 @@ work names its entry in ``signoff/pending``.
      - Pass on written at vin 3.6 V puts 3.60 V on vout within 50 ns.
      - serious
      - The mode logic admits pass on only while the lockout's second
-       detector reads vin under the pass level (1.39 to 1.42 V). Above it a
-       stored pass on leaves the regulator locked out or regulating.
+       detector reads vin under the pass level. Above it a stored pass on
+       leaves the regulator locked out or regulating.
      - full-chip checks ``pass_high_vin_error_pct``,
        ``pass_on_error_pct``, ``pass_swing_vout_max_v``; ``lockout_pass_level_low``,
        ``lockout_pass_level_high``
    * - P4
-     - A 1 ohm short draws 150 mA (0.52 W in the pass device), and vout
-       jumps to 3.02 V when it opens.
+     - A 1 ohm short at vin 3.6 V draws 154.6 mA, and vout jumps to 3.16 V
+       when it opens (short_circuit bench at tt without a limit).
      - moderate
      - Current limit ``kholdo_current_limit``: a 1:80 sense finger in the
        pass device, its current against a pbias copy, the excess lifting v2.
-       It limits at 11.4 to 19.3 mA. On release Cm1 and Cm2 carry vout's
-       jump onto v1 and v2, and vout peaks at 1.2025 V.
+       On release Cm1 and Cm2 carry vout's jump onto v1 and v2.
      - ``short_circuit_limit_low``, ``short_circuit_limit_high``,
        ``short_circuit_release_overshoot``,
        ``short_circuit_release_settling``
@@ -371,11 +366,11 @@ work names its entry in ``signoff/pending``.
      - A comparator against vref has no headroom at the vin levels where it
        must read low.
      - serious
-     - Each detector's output node is pulled up only by its own tap-side
-       current through a mirror, and a leaker and the vref-side device hold
-       it low otherwise, so with no current both outputs read vin low. The
-       divider opens at its foot in power down, where the taps then sit at
-       vin.
+     - Each detector's output node is driven by its own comparator, and a
+       leaker sets the output's safe state when the comparator has no
+       current: vin low for the lockout, above the pass level for the pass
+       level (S1, T6). The divider opens at its foot in power down, where the
+       taps then sit at vin.
      - ``lockout_held_levels`` (0.6, 1.0 and 1.3 V from ramps and falls,
        every corner)
    * - Q3
@@ -398,6 +393,18 @@ work names its entry in ``signoff/pending``.
      - Open. The rejection rows compare ripple amplitude and come with the
        model's views.
      - pending entry ``model_views``
+   * - S1
+     - With pass on stored at vin 3.0 V, releasing en or power down, or
+       writing pass on straight after power down, admitted pass for 0.11 to
+       0.13 us, and vout went to vin.
+     - serious
+     - The pass-level leaker is a PMOS to vin gated by nbias, so under_pass
+       reads above the pass level whenever the bias is off and the mode
+       logic refuses pass on until the comparator runs. At the pass level the
+       running bias turns the leaker nearly off, so production test still
+       enters pass on at 1.3 V. No bias-good threshold was added.
+     - full-chip pass-guard checks at vin 3.6 V (every corner);
+       ``lockout_held_levels`` (under_pass above with nbias at 0)
    * - S2
      - 5 mA with a further 100 ohm switched in and removed with 1 us edges
        left the current limit with vout peaking at 1.66 V at slow_cold.
@@ -428,12 +435,52 @@ work names its entry in ``signoff/pending``.
        beside 240 ohm), and a 0.5 mA step inside the overload is measured
        for overshoot and ring lobes.
      - ``limit_loop_overshoot``, ``limit_loop_ring_lobes`` (every corner)
+   * - S6
+     - The loop bench at tt had no operating point for one of 16 samples, and
+       the whole regulator on a resistive load none at three corners.
+     - moderate
+     - The node set left most logic nodes at 0 V, and Newton swung those
+       that sit at vin through their gates. Every logic node is now hinted
+       at its rail. The solution was the same by three routes, so it is
+       single. The accuracy bench reads the operating point again.
+     - ``phase_margin_mismatch`` (tt, 16 samples, 0.1 and 5 mA);
+       ``output_accuracy`` (160 operating points)
    * - S7
      - Line edges of 1 us also failed at fast_hot.
      - moderate
      - The slew boost (see P2 and T3) serves 2 us edges. 1 us edges stay
        outside 1.08 to 1.32 V at some corners and are printed only.
      - stretch rows ``line_step_low_1us``, ``line_step_high_1us``
+   * - S8
+     - Figures in the datasheet and in rows L4, L5 and P4 came from earlier
+       circuits.
+     - moderate
+     - The datasheet's tables and the README's figures are written from the
+       CI run of this revision; rows L4 and P4 quote only runs that they
+       name, and L5 was rewritten from its rerun.
+     - ``make datasheet`` from the run's values
+   * - S9
+     - The brown-out measurement had no tests, and the bench count test
+       asserted a fixed 14.
+     - moderate
+     - Tests of a known answer, a peak during the dip, the settling counted
+       from the end of the return edge, an output that stays low, and a
+       garbled and a missing table. The count test compares the reader's
+       count with the deck lines of the configuration.
+     - tests/post.test (brown_out-1 to brown_out-6, fallback-1)
+   * - S10
+     - The lockout and current-limit schematics opened with summary headers
+       and quoted results.
+     - minor
+     - Bare labels, with one sentence where a device does the unexpected,
+       and the faults listed in a table in the README.
+     - the schematics' text
+   * - S12
+     - The table reader refused a repeated time point.
+     - minor
+     - It keeps the first of two rows at one time and still refuses a
+       decreasing one.
+     - tests/measure.test (read_table-5 to read_table-7)
    * - T1
      - Leaving the limit is a windup of v1. A class-AB driver fed from v1
        cannot repair it and would move the limit past 30 mA.
@@ -467,6 +514,15 @@ work names its entry in ``signoff/pending``.
      - moderate
      - The overload bench also runs 100 ohm, where the limit just acts.
      - ``overload_release_overshoot`` at ``rover`` 100
+   * - T6
+     - Both detectors told to read vin low without current would repeat S1
+       for the pass level.
+     - moderate
+     - Each reads its own safe state (see S1). The lockout bench checks
+       under_pass under the pass level at 1.3 V with the bias running, above
+       it with nbias at 0 and at 2.0 and 3.6 V, and accepts either at 0.6 and
+       1.0 V.
+     - ``lockout_held_levels``
    * - T7
      - An .ac in the limit state needs an operating point of the railed loop.
      - moderate
