@@ -18,10 +18,14 @@ NETLISTS := $(patsubst schematic/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 
 all: netlists rtl stimulus metered layout model
 
-# FULL-CHIP STIMULUS
-stimulus: benches/full_chip_stimulus.inc
+# FULL-CHIP STIMULI
+# One script types out the stimulus of every full-chip bench at once.
+FULL_CHIP_BENCHES := full_chip full_chip_pass full_chip_pass_guard full_chip_unpowered
+STIMULI := $(foreach bench,$(FULL_CHIP_BENCHES),benches/$(bench)_stimulus.inc)
 
-benches/full_chip_stimulus.inc: benches/full_chip_stimulus.tcl
+stimulus: $(STIMULI)
+
+$(STIMULI) &: benches/full_chip_stimulus.tcl
 	tclsh $<
 
 # METERED TOP LEVEL

@@ -1,62 +1,138 @@
-# Types out benches/full_chip_stimulus.inc, the timed sources and check times of the full-chip bench
+# Types out one stimulus include per full-chip bench, its timed sources and check times
 
-set us 1e-6
-set edge 1e-9
-
-# SEQUENCE (times in us)
-# Frames shift MSB first on the rising edges of a 1 MHz sclk (edges at 0.5, 1.5, ... us) and apply
-# on sle, raised 0.5 us after the eighth rising edge.
-set frames {
-    80  10110011
-    112 10100010
-    172 10100000
-    190 10100001
-    382 10100000
-    440 10100011
-    482 10100000
+# FRAMES
+# A frame shifts MSB first on the rising edges of eight sclk periods of 1 us (edges 0.5, 1.5, ...
+# us after its start) and applies on sle, raised 0.5 us after the eighth rising edge.
+set codes {
+    normal     10100000
+    pass_on    10100001
+    atest      10100010
+    power_down 10100011
+    bad_key    10110011
 }
-set checks {
-    check_low_load 40
-    check_high_load 70
-    check_bad_key 110
-    atest_from 120
-    check_atest 170
-    check_pass_high_vin 225
-    pass_swing_from 230
-    check_pass_on 280
-    check_pass_stored 330
-    en_low_current_from 370
-    en_low_current_to 380
-    pass_swing_to 395
-    vin_high_from 395
-    down_from 470
-    down_to 480
-    normal_from 490
-    normal_to 530
-    ramp_fast_from 555
-    ramp_fast_to 590
-    ramp_slow_from 605
-    ramp_slow_to 1630
-    stop 1630
+
+# SEQUENCES (times in us)
+# Sources are steps {time level edge ...} after a first level at 0. VDD and DVDD stand for the
+# corner's supplies, and the extra load adds to the deck's own load.
+set benches {}
+
+dict set benches full_chip {
+    frames {
+        80  bad_key
+        112 atest
+        172 normal
+        190 power_down
+        232 normal
+    }
+    checks {
+        check_low_load 40
+        check_high_load 70
+        check_bad_key 110
+        atest_from 120
+        check_atest 170
+        down_from 220
+        down_to 230
+        normal_from 240
+        normal_to 280
+        stop 280
+    }
+    reset {0 3 DVDD 0.001}
+    en {0 5 DVDD 0.001}
+    vin {VDD}
+    dvdd {DVDD}
+    extra_load {0 41 4.9m 1 71 0 1}
+}
+
+dict set benches full_chip_pass {
+    frames {
+        40  pass_on
+        232 normal
+    }
+    checks {
+        check_pass_high_vin 75
+        pass_swing_from 80
+        check_pass_on 130
+        check_pass_stored 180
+        en_low_current_from 220
+        en_low_current_to 230
+        pass_swing_to 245
+        vin_high_from 245
+        check_return 300
+        stop 305
+    }
+    reset {0 3 DVDD 0.001}
+    en {0 5 DVDD 0.001 200 0 0.001 260 DVDD 0.001}
+    vin {3.6 80 1.3 20 140 3.6 20 185 1.3 10 245 3.6 10}
+    dvdd {DVDD}
+    extra_load {0 105 0.9m 1 140 0 1}
+}
+
+dict set benches full_chip_pass_guard {
+    frames {
+        40  pass_on
+        142 power_down
+        172 normal
+        222 power_down
+        252 pass_on
+    }
+    checks {
+        check_stored 75
+        enable_from 80
+        check_enable 140
+        down_release_from 142
+        check_down_release 220
+        down_to_pass_from 222
+        check_down_to_pass 300
+        stop 305
+    }
+    reset {0 3 DVDD 0.001}
+    en {0 5 DVDD 0.001 80 0 0.001 100 DVDD 0.001}
+    vin {3.6}
+    dvdd {DVDD}
+    extra_load {}
+}
+
+dict set benches full_chip_unpowered {
+    frames {}
+    checks {
+        check_start 40
+        ramp_fast_from 65
+        ramp_fast_to 100
+        ramp_slow_from 115
+        ramp_slow_to 1140
+        stop 1140
+    }
+    reset {0 3 DVDD 0.001 45 0 0.001}
+    en {0 5 DVDD 0.001 45 0 0.001}
+    vin {VDD 50 0 10 70 VDD 1 105 0 10 120 VDD 1000}
+    dvdd {DVDD 46 0 1}
+    extra_load {}
 }
 
 proc seconds {microseconds} {
     format %.9g [expr {$microseconds * 1e-6}]
 }
 
-# Piecewise-linear source from steps {time value edge} (us, level, us); the levels VDD and DVDD
-# stand for the corner's supplies.
-proc steps {name node triples} {
-    set level [lindex $triples 1]
+proc level_text {level} {
+    string map {DVDD {{dvdd}} VDD {{vdd}}} $level
+}
+
+# Piecewise-linear source from a first level and steps {time level edge} (us, level, us), or a
+# constant one without steps
+proc steps {name node steps} {
+    set level [lindex $steps 0]
+    if {[llength $steps] == 1} {
+        return "$name $node 0 [level_text $level]"
+    }
     set points [list 0 $level]
-    foreach {time value edge} [lrange $triples 3 end] {
+    foreach {time value edge} [lrange $steps 1 end] {
         lappend points [seconds $time] $level [seconds [expr {$time + $edge}]] $value
         set level $value
     }
     set text "$name $node 0 pwl("
     set line {}
     foreach {time value} $points {
-        append line " $time [string map {DVDD {{dvdd}} VDD {{vdd}}} $value]"
+        append line " $time [level_text $value]"
         if {[string length $line] > 70} {
             append text $line "\n+"
             set line {}
@@ -66,36 +142,53 @@ proc steps {name node triples} {
     return $text
 }
 
-set sdi {0 0 0}
-set sle {0 0 0}
-foreach {start bits} $frames {
-    for {set bit 0} {$bit < 8} {incr bit} {
-        set level [expr {[string index $bits $bit] ? "DVDD" : 0}]
-        lappend sdi [expr {$start + $bit}] $level 0.001
+# Register lines of a list of frames {start code}, as steps of sclk, sdi and sle
+proc frame_lines {frames} {
+    set sclk {0}
+    set sdi {0}
+    set sle {0}
+    foreach {start code} $frames {
+        set bits [dict get $::codes $code]
+        for {set bit 0} {$bit < 8} {incr bit} {
+            set time [expr {$start + $bit}]
+            lappend sclk [expr {$time + 0.5}] DVDD 0.001 [expr {$time + 1}] 0 0.001
+            lappend sdi $time [expr {[string index $bits $bit] ? "DVDD" : 0}] 0.001
+        }
+        lappend sdi [expr {$start + 8}] 0 0.001
+        lappend sle [expr {$start + 8}] DVDD 0.001 [expr {$start + 8.3}] 0 0.001
     }
-    lappend sdi [expr {$start + 8}] 0 0.001
-    lappend sle [expr {$start + 8}] DVDD 0.001 [expr {$start + 8.3}] 0 0.001
+    list $sclk $sdi $sle
 }
 
-set out [open [file join [file dirname [info script]] full_chip_stimulus.inc] w]
-puts $out "* Generated by benches/full_chip_stimulus.tcl; edit the script, not this file"
-puts $out ""
-puts $out "* CHECK TIMES"
-foreach {name time} $checks {
-    puts $out ".param $name=[seconds $time]"
+dict for {bench sequence} $benches {
+    set path [file join [file dirname [info script]] ${bench}_stimulus.inc]
+    set out [open $path w]
+    puts $out "* Generated by benches/full_chip_stimulus.tcl; edit the script, not this file"
+    puts $out ""
+    puts $out "* CHECK TIMES"
+    foreach {name time} [dict get $sequence checks] {
+        puts $out ".param $name=[seconds $time]"
+    }
+
+    puts $out ""
+    puts $out "* REGISTER LINES AND EN"
+    lassign [frame_lines [dict get $sequence frames]] sclk sdi sle
+    puts $out [steps vsclk sclk_source $sclk]
+    puts $out [steps vsdi sdi_source $sdi]
+    puts $out [steps vsle sle_source $sle]
+    puts $out [steps vreset reset_source [dict get $sequence reset]]
+    puts $out [steps ven en_source [dict get $sequence en]]
+
+    puts $out ""
+    puts $out "* SUPPLIES"
+    puts $out [steps vsupply vin_source [dict get $sequence vin]]
+    puts $out [steps vdigital dvdd [dict get $sequence dvdd]]
+
+    set extra [dict get $sequence extra_load]
+    if {$extra ne {}} {
+        puts $out ""
+        puts $out "* EXTRA LOAD CURRENT"
+        puts $out [steps iextra vout $extra]
+    }
+    close $out
 }
-puts $out ""
-puts $out "* REGISTER LINES AND EN"
-puts $out "vsclk sclk_source 0 pulse(0 {dvdd} 0.5u 1n 1n 0.499u 1u 500)"
-puts $out [steps vsdi sdi_source $sdi]
-puts $out [steps vsle sle_source $sle]
-puts $out [steps vreset reset_source {0 0 0 3 DVDD 0.001 535 0 0.001}]
-puts $out [steps ven en_source {0 0 0 5 DVDD 0.001 350 0 0.001 410 DVDD 0.001 535 0 0.001}]
-puts $out ""
-puts $out "* SUPPLIES"
-puts $out [steps vsupply vin_source {0 VDD 0 180 3.6 5 230 1.3 20 290 3.6 20 335 1.3 10 395 VDD 10 540 0 10 560 VDD 1 595 0 10 610 VDD 1000}]
-puts $out [steps vdigital dvdd {0 DVDD 0 536 0 1}]
-puts $out ""
-puts $out "* EXTRA LOAD CURRENT ON TOP OF THE 12 KOHM LOAD"
-puts $out [steps iextra vout {0 0 0 41 4.9m 1 71 0 1 255 0.9m 1 290 0 1}]
-close $out

@@ -176,18 +176,35 @@ proc bench_limit_loop {} {
     figure ring_lobes $lobes
 }
 
+# FULL-CHIP BENCHES
+# Each bench has a list of checks {name {limit script}}. A script measures its value from the
+# waveforms that the bench names, and every check prints that value. A value over the limit, or a
+# measurement that cannot be made, counts as one failure.
+
 proc regulation_error_pct {vout time} {
     expr {100 * abs([measure::value_at $vout $time] - 1.2) / 1.2}
 }
 
-# Every check prints its measured value, and counts as failed when its measurement cannot be made.
+proc count_failures {bench names checks} {
+    set waveforms [lmap name $names {waveform $name.txt}]
+    set failures 0
+    foreach {name rule} $checks {
+        lassign $rule limit script
+        if {[catch {apply [list $names $script] {*}$waveforms} value]} {
+            puts "$bench: $name not measured: $value"
+            incr failures
+            continue
+        }
+        figure $name $value
+        if {!($value <= $limit)} {
+            incr failures
+        }
+    }
+    figure failures $failures
+}
+
 proc bench_full_chip {} {
-    set vout [waveform vout.txt]
-    set vin [waveform vin.txt]
-    set current [waveform vin_current.txt]
-    set atest [waveform atest.txt]
-    set v1 [waveform v1.txt]
-    set checks {
+    count_failures full_chip {vout vin_current atest v1} {
         low_load_error_pct {2 {
             regulation_error_pct $vout [param check_low_load]}}
         high_load_error_pct {2 {
@@ -198,6 +215,22 @@ proc bench_full_chip {} {
             measure::maximum $vout [param atest_from] [param check_atest]}}
         atest_pin_error_mv {10 {
             expr {1e3 * abs([measure::value_at $atest [param check_atest]] - [measure::value_at $v1 [param check_atest]])}}}
+        power_down_current_ua {1 {
+            expr {1e6 * [measure::average $vin_current [param down_from] [param down_to]]}}}
+        power_down_vout_v {0.1 {
+            measure::maximum $vout [param down_from] [param down_to]}}
+        normal_settle_us {20 {
+            set from [param normal_from]
+            set record [measure::window $vout $from [param normal_to]]
+            expr {1e6 * [measure::settling $record $from 1.2 0.02 0.01 10e-6]}}}
+        mode_change_vout_max_v {1.32 {
+            measure::maximum $vout 0 [param stop]}}
+    }
+}
+
+# Only the intervals before pass on is entered and after normal is written again are mode changes.
+proc bench_full_chip_pass {} {
+    count_failures full_chip_pass {vout vin vin_current} {
         pass_high_vin_error_pct {2 {
             regulation_error_pct $vout [param check_pass_high_vin]}}
         pass_on_error_pct {10 {
@@ -209,36 +242,42 @@ proc bench_full_chip {} {
         pass_swing_vout_max_v {1.5 {
             measure::maximum $vout [param pass_swing_from] [param pass_swing_to]}}
         en_low_current_ua {1 {
-            expr {1e6 * [measure::average $current [param en_low_current_from] [param en_low_current_to]]}}}
-        power_down_current_ua {1 {
-            expr {1e6 * [measure::average $current [param down_from] [param down_to]]}}}
-        power_down_vout_v {0.1 {
-            measure::maximum $vout [param down_from] [param down_to]}}
-        normal_settle_us {20 {
-            set from [param normal_from]
-            set record [measure::window $vout $from [param normal_to]]
-            expr {1e6 * [measure::settling $record $from 1.2 0.02 0.01 10e-6]}}}
+            expr {1e6 * [measure::average $vin_current [param en_low_current_from] [param en_low_current_to]]}}}
+        return_error_pct {2 {
+            regulation_error_pct $vout [param check_return]}}
+        mode_change_vout_max_v {1.32 {
+            expr {max([measure::maximum $vout 0 [param pass_swing_from]], [measure::maximum $vout [param vin_high_from] [param stop]])}}}
+    }
+}
+
+proc bench_full_chip_pass_guard {} {
+    count_failures full_chip_pass_guard {vout} {
+        stored_error_pct {2 {
+            regulation_error_pct $vout [param check_stored]}}
+        enable_restart_vout_max_v {1.5 {
+            measure::maximum $vout [param enable_from] [param down_release_from]}}
+        enable_restart_error_pct {2 {
+            regulation_error_pct $vout [param check_enable]}}
+        down_release_vout_max_v {1.5 {
+            measure::maximum $vout [param down_release_from] [param down_to_pass_from]}}
+        down_release_error_pct {2 {
+            regulation_error_pct $vout [param check_down_release]}}
+        down_to_pass_vout_max_v {1.5 {
+            measure::maximum $vout [param down_to_pass_from] [param stop]}}
+        down_to_pass_error_pct {2 {
+            regulation_error_pct $vout [param check_down_to_pass]}}
+    }
+}
+
+proc bench_full_chip_unpowered {} {
+    count_failures full_chip_unpowered {vout} {
+        start_error_pct {2 {
+            regulation_error_pct $vout [param check_start]}}
         ramp_fast_vout_v {0.1 {
             measure::maximum $vout [param ramp_fast_from] [param ramp_fast_to]}}
         ramp_slow_vout_v {0.1 {
             measure::maximum $vout [param ramp_slow_from] [param ramp_slow_to]}}
-        mode_change_vout_max_v {1.32 {
-            expr {max([measure::maximum $vout 0 [param pass_swing_from]], [measure::maximum $vout [param vin_high_from] [param ramp_fast_from]])}}}
     }
-    set failures 0
-    foreach {name rule} $checks {
-        lassign $rule limit script
-        if {[catch {apply [list {vout vin current atest v1} $script] $vout $vin $current $atest $v1} value]} {
-            puts "full_chip: $name not measured: $value"
-            incr failures
-            continue
-        }
-        figure $name $value
-        if {!($value <= $limit)} {
-            incr failures
-        }
-    }
-    figure failures $failures
 }
 
 # These decks measure and print their own figures, so only their log is checked here.

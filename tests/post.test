@@ -21,15 +21,18 @@ proc ngspice_log {fallback} {
 set fallback_log [ngspice_log 1]
 set normal_log [ngspice_log 0]
 
-# A full-chip record with a known answer: every check passes, and the settling after the last
-# normal frame is an exponential of 1 us, so it reads 1 us times ln 100.
-proc full_chip_record {dir {changes {}}} {
+# FULL-CHIP RECORDS
+# A record holds the check times of a bench's stimulus, a normal log and its waveforms on a 0.1 us
+# grid, from the bench's levels at each time (us). Every level meets its checks, and changes
+# {waveform {from to level} ...} overwrite a waveform from one time to another.
+proc chip_record {dir bench {changes {}}} {
     file mkdir $dir
     set params [open [file join $dir run.sp] w]
     puts $params "* record"
-    set source [open [file join $::root benches full_chip_stimulus.inc] r]
+    set source [open [file join $::root benches ${bench}_stimulus.inc] r]
     foreach line [split [read $source] \n] {
         if {[string match .param* $line]} { puts $params $line }
+        regexp {^\.param stop=(\S+)$} $line -> stop
     }
     close $source
     close $params
@@ -37,48 +40,62 @@ proc full_chip_record {dir {changes {}}} {
     puts -nonewline $log $::normal_log
     close $log
 
-    set vout {}
-    set vin {}
-    set current {}
-    set atest {}
-    set v1 {}
-    for {set k 0} {$k <= 16300} {incr k} {
-        set t [expr {$k * 1e-7}]
+    set tables {}
+    for {set k 0} {$k <= round($stop * 1e7)} {incr k} {
         set us [expr {$k * 0.1}]
-        if {$us >= 180 && $us < 230 || $us >= 290 && $us < 335} {
-            set supply 3.6
-        } elseif {$us >= 230 && $us < 395} {
-            set supply 1.3
-        } else {
-            set supply 3.0
+        set levels [dict merge {vout 1.2 vin 3.0 vin_current 100e-6 atest 0.8 v1 0.8} [${bench}_levels $us]]
+        foreach {name change} $changes {
+            lassign $change from to level
+            if {$us >= $from && $us < $to} { dict set levels $name $level }
         }
-        if {$us >= 250 && $us < 290 || $us >= 345 && $us < 350} {
-            set output 1.29
-        } elseif {$us >= 290 && $us < 310 || $us >= 350 && $us < 410 || $us >= 450 && $us < 490} {
-            set output 0.0
-        } elseif {$us >= 490 && $us < 540} {
-            set output [expr {1.2 * (1 - exp(-($us - 490) / 1.0))}]
-        } elseif {$us >= 540} {
-            set output 0.01
-        } else {
-            set output 1.2
+        dict for {name level} $levels {
+            dict lappend tables $name "[expr {$k * 1e-7}] $level"
         }
-        set drawn [expr {($us >= 360 && $us < 390) || ($us >= 450 && $us < 490) ? 0.2e-6 : 100e-6}]
-        foreach {name value} $changes {
-            lassign $value from to level
-            if {$us >= $from && $us < $to} { set $name $level }
-        }
-        lappend vout "$t $output"
-        lappend vin "$t $supply"
-        lappend current "$t $drawn"
-        lappend atest "$t 0.8"
-        lappend v1 "$t 0.8"
     }
-    foreach {name rows} [list vout.txt $vout vin.txt $vin vin_current.txt $current atest.txt $atest v1.txt $v1] {
-        set channel [open [file join $dir $name] w]
+    dict for {name rows} $tables {
+        set channel [open [file join $dir $name.txt] w]
         puts $channel "time value"
         puts $channel [join $rows \n]
         close $channel
+    }
+}
+
+# Power down from 200 us, and the settling after the normal frame at 240 us an exponential of 1 us,
+# which reads 1 us times ln 100.
+proc full_chip_levels {us} {
+    if {$us >= 200 && $us < 240} {
+        return {vout 0.0 vin_current 0.2e-6}
+    } elseif {$us >= 240} {
+        return [list vout [expr {1.2 * (1 - exp(-($us - 240) / 1.0))}]]
+    }
+}
+
+# vin at 3.6 V, and at 1.3 V from 90 to 150 us and from 190 us; pass on gives 1.29 V, and vout is
+# off through the lockout on the way up and while en is low.
+proc full_chip_pass_levels {us} {
+    set supply [expr {$us >= 90 && $us < 150 || $us >= 190 && $us < 250 ? 1.3 : 3.6}]
+    if {$us >= 100 && $us < 140 || $us >= 195 && $us < 200} {
+        set output 1.29
+    } elseif {$us >= 140 && $us < 160 || $us >= 200 && $us < 265} {
+        set output 0.0
+    } else {
+        set output 1.2
+    }
+    set drawn [expr {$us >= 210 && $us < 240 ? 0.2e-6 : 100e-6}]
+    list vin $supply vout $output vin_current $drawn
+}
+
+# Off while en is low and in each power down
+proc full_chip_pass_guard_levels {us} {
+    if {$us >= 82 && $us < 105 || $us >= 152 && $us < 185 || $us >= 232 && $us < 265} {
+        return {vout 0.0}
+    }
+}
+
+# Off from the power-off at 45 us, with the output at 10 mV through both ramps
+proc full_chip_unpowered_levels {us} {
+    if {$us >= 45} {
+        return {vout 0.01}
     }
 }
 
@@ -95,31 +112,33 @@ proc figure_of {output name} {
     return $value
 }
 
+# FULL CHIP
+
 test full_chip-1 {a record that meets every check counts no failure} -body {
     set dir [file join [temporaryDirectory] good]
-    full_chip_record $dir
+    chip_record $dir full_chip
     set output [post $dir full_chip]
     set settle [figure_of $output normal_settle_us]
-    list [figure_of $output failures] [expr {abs($settle - log(100)) < 0.1}] [format %.3f [figure_of $output pass_on_error_pct]]
-} -result {0 1 0.769}
+    list [figure_of $output failures] [expr {abs($settle - log(100)) < 0.1}] [figure_of $output mode_change_vout_max_v]
+} -result {0 1 1.2}
 
 test full_chip-2 {an output off by 0.2 V at the low-load check is one failure} -body {
     set dir [file join [temporaryDirectory] low]
-    full_chip_record $dir {output {39 41 1.0}}
+    chip_record $dir full_chip {vout {39 41 1.0}}
     set output [post $dir full_chip]
     list [figure_of $output failures] [format %.2f [figure_of $output low_load_error_pct]]
 } -result {1 16.67}
 
 test full_chip-3 {current drawn in power down is caught} -body {
     set dir [file join [temporaryDirectory] down]
-    full_chip_record $dir {drawn {460 490 5e-6}}
+    chip_record $dir full_chip {vin_current {210 240 5e-6}}
     set output [post $dir full_chip]
     list [figure_of $output failures] [format %.2f [figure_of $output power_down_current_ua]]
 } -result {1 5.00}
 
 test full_chip-4 {a missing waveform stops the bench with no failure count, so its rows fail} -body {
     set dir [file join [temporaryDirectory] missing]
-    full_chip_record $dir
+    chip_record $dir full_chip
     file delete [file join $dir atest.txt]
     set output [post $dir full_chip]
     list [figure_of $output failures] [regexp {no table .*atest.txt} $output]
@@ -127,38 +146,165 @@ test full_chip-4 {a missing waveform stops the bench with no failure count, so i
 
 test full_chip-5 {an overshoot at a mode change is caught} -body {
     set dir [file join [temporaryDirectory] overshoot]
-    full_chip_record $dir {output {491 492 1.4}}
+    chip_record $dir full_chip {vout {241 242 1.4}}
     set output [post $dir full_chip]
     list [figure_of $output failures] [figure_of $output mode_change_vout_max_v]
 } -result {1 1.4}
 
-test full_chip-6 {the pass-on interval, where vout follows vin, is no mode-change overshoot} -body {
-    set dir [file join [temporaryDirectory] passon]
-    full_chip_record $dir {output {255 285 1.35}}
+test full_chip-6 {a pin 20 mV away from v1 at the end of atest entry is caught} -body {
+    set dir [file join [temporaryDirectory] atest]
+    chip_record $dir full_chip {atest {165 175 0.78}}
     set output [post $dir full_chip]
+    list [figure_of $output failures] [format %.1f [figure_of $output atest_pin_error_mv]]
+} -result {1 20.0}
+
+# PASS ON
+
+test full_chip_pass-1 {a record that meets every check counts no failure} -body {
+    set dir [file join [temporaryDirectory] pass_good]
+    chip_record $dir full_chip_pass
+    set output [post $dir full_chip_pass]
+    list [figure_of $output failures] [format %.3f [figure_of $output pass_on_error_pct]] [figure_of $output pass_swing_vout_max_v]
+} -result {0 0.769 1.29}
+
+test full_chip_pass-2 {the pass-on interval, where vout follows vin, is no mode-change overshoot} -body {
+    set dir [file join [temporaryDirectory] pass_on]
+    chip_record $dir full_chip_pass {vout {105 135 1.35}}
+    set output [post $dir full_chip_pass]
     list [figure_of $output failures] [figure_of $output mode_change_vout_max_v]
 } -result {0 1.2}
 
-test full_chip-7 {an output over 1.5 V while vin swings with pass on stored is caught} -body {
-    set dir [file join [temporaryDirectory] swing]
-    full_chip_record $dir {output {300 302 1.6}}
-    set output [post $dir full_chip]
+test full_chip_pass-3 {an output over 1.5 V while vin swings with pass on stored is caught} -body {
+    set dir [file join [temporaryDirectory] pass_swing]
+    chip_record $dir full_chip_pass {vout {150 152 1.6}}
+    set output [post $dir full_chip_pass]
     list [figure_of $output failures] [figure_of $output pass_swing_vout_max_v] [figure_of $output mode_change_vout_max_v]
 } -result {1 1.6 1.2}
 
-test full_chip-8 {pass on that takes vin onto vout at 3.6 V is caught} -body {
-    set dir [file join [temporaryDirectory] passhigh]
-    full_chip_record $dir {output {224 226 1.1}}
-    set output [post $dir full_chip]
+test full_chip_pass-4 {pass on that takes vin onto vout at 3.6 V is caught} -body {
+    set dir [file join [temporaryDirectory] pass_high]
+    chip_record $dir full_chip_pass {vout {74 76 1.1}}
+    set output [post $dir full_chip_pass]
     list [figure_of $output failures] [format %.2f [figure_of $output pass_high_vin_error_pct]]
 } -result {1 8.33}
 
-test full_chip-9 {a regulator left off after vin returns with pass on stored is caught} -body {
-    set dir [file join [temporaryDirectory] passstored]
-    full_chip_record $dir {output {320 340 0.0}}
-    set output [post $dir full_chip]
+test full_chip_pass-5 {a regulator left off after vin returns with pass on stored is caught} -body {
+    set dir [file join [temporaryDirectory] pass_stored]
+    chip_record $dir full_chip_pass {vout {170 190 0.0}}
+    set output [post $dir full_chip_pass]
     list [figure_of $output failures] [format %.1f [figure_of $output pass_stored_error_pct]]
 } -result {1 100.0}
+
+test full_chip_pass-6 {current drawn with en low and pass on stored is caught} -body {
+    set dir [file join [temporaryDirectory] pass_en_low]
+    chip_record $dir full_chip_pass {vin_current {215 235 3e-6}}
+    set output [post $dir full_chip_pass]
+    list [figure_of $output failures] [format %.2f [figure_of $output en_low_current_ua]]
+} -result {1 3.00}
+
+test full_chip_pass-7 {the higher of the peaks before pass on and after normal counts, in either order} -body {
+    set peaks {}
+    foreach {first second} {1.35 1.4 1.4 1.35} {
+        set dir [file join [temporaryDirectory] pass_peaks]
+        file delete -force $dir
+        chip_record $dir full_chip_pass [list vout [list 20 21 $first] vout [list 280 281 $second]]
+        set output [post $dir full_chip_pass]
+        lappend peaks [figure_of $output failures] [figure_of $output mode_change_vout_max_v]
+    }
+    set peaks
+} -result {1 1.4 1 1.4}
+
+test full_chip_pass-8 {a regulator that stays off after normal is written again is caught} -body {
+    set dir [file join [temporaryDirectory] pass_return]
+    chip_record $dir full_chip_pass {vout {265 305 0.0}}
+    set output [post $dir full_chip_pass]
+    list [figure_of $output failures] [format %.1f [figure_of $output return_error_pct]]
+} -result {1 100.0}
+
+# PASS GUARD
+# Each restart of the bias reads its peak only from its own interval.
+
+test full_chip_pass_guard-1 {a record that meets every check counts no failure} -body {
+    set dir [file join [temporaryDirectory] guard_good]
+    chip_record $dir full_chip_pass_guard
+    set output [post $dir full_chip_pass_guard]
+    list [figure_of $output failures] [figure_of $output enable_restart_vout_max_v] [figure_of $output down_to_pass_vout_max_v]
+} -result {0 1.2 1.2}
+
+test full_chip_pass_guard-2 {vout taken to vin at each restart is caught in its own interval} -body {
+    set peaks {}
+    foreach at {105 185 265} {
+        set dir [file join [temporaryDirectory] guard_peak]
+        file delete -force $dir
+        chip_record $dir full_chip_pass_guard [list vout [list $at [expr {$at + 1}] 3.6]]
+        set output [post $dir full_chip_pass_guard]
+        lappend peaks [list [figure_of $output failures] [figure_of $output enable_restart_vout_max_v] \
+            [figure_of $output down_release_vout_max_v] [figure_of $output down_to_pass_vout_max_v]]
+    }
+    set peaks
+} -result {{1 3.6 1.2 1.2} {1 1.2 3.6 1.2} {1 1.2 1.2 3.6}}
+
+test full_chip_pass_guard-3 {1.5 V is taken and 1.51 V refused} -body {
+    set counts {}
+    foreach peak {1.5 1.51} {
+        set dir [file join [temporaryDirectory] guard_edge]
+        file delete -force $dir
+        chip_record $dir full_chip_pass_guard [list vout [list 106 107 $peak]]
+        lappend counts [figure_of [post $dir full_chip_pass_guard] failures]
+    }
+    set counts
+} -result {0 1}
+
+test full_chip_pass_guard-4 {a regulator that stays off after pass on is written from power down is caught} -body {
+    set dir [file join [temporaryDirectory] guard_off]
+    chip_record $dir full_chip_pass_guard {vout {265 305 0.0}}
+    set output [post $dir full_chip_pass_guard]
+    list [figure_of $output failures] [format %.1f [figure_of $output down_to_pass_error_pct]] [figure_of $output down_to_pass_vout_max_v]
+} -result {1 100.0 1.2}
+
+test full_chip_pass_guard-5 {a garbled output table stops the bench with no failure count} -body {
+    set dir [file join [temporaryDirectory] guard_garbled]
+    chip_record $dir full_chip_pass_guard
+    set channel [open [file join $dir vout.txt] a]
+    puts $channel "3.06e-4 high"
+    close $channel
+    set output [post $dir full_chip_pass_guard]
+    list [figure_of $output failures] [regexp {not a number "high"} $output]
+} -result {{no failures} 1}
+
+# UNPOWERED
+
+test full_chip_unpowered-1 {a record that meets every check counts no failure, and the regulating start is no ramp} -body {
+    set dir [file join [temporaryDirectory] unpowered_good]
+    chip_record $dir full_chip_unpowered
+    set output [post $dir full_chip_unpowered]
+    list [figure_of $output failures] [figure_of $output ramp_fast_vout_v] [figure_of $output ramp_slow_vout_v]
+} -result {0 0.01 0.01}
+
+test full_chip_unpowered-2 {an output raised by either ramp is caught on that ramp} -body {
+    set peaks {}
+    foreach at {72 600} {
+        set dir [file join [temporaryDirectory] unpowered_ramp]
+        file delete -force $dir
+        chip_record $dir full_chip_unpowered [list vout [list $at [expr {$at + 1}] 0.3]]
+        set output [post $dir full_chip_unpowered]
+        lappend peaks [figure_of $output failures] [figure_of $output ramp_fast_vout_v] [figure_of $output ramp_slow_vout_v]
+    }
+    set peaks
+} -result {1 0.3 0.01 1 0.01 0.3}
+
+test full_chip_unpowered-3 {a record that ends before the slow ramp does is one failure} -body {
+    set dir [file join [temporaryDirectory] unpowered_short]
+    chip_record $dir full_chip_unpowered
+    set channel [open [file join $dir vout.txt] r]
+    set rows [lrange [split [string trim [read $channel]] \n] 0 9000]
+    close $channel
+    set channel [open [file join $dir vout.txt] w]
+    puts $channel [join $rows \n]
+    close $channel
+    set output [post $dir full_chip_unpowered]
+    list [figure_of $output failures] [figure_of $output ramp_slow_vout_v] [regexp {ramp_slow_vout_v not measured} $output]
+} -result {1 {no ramp_slow_vout_v} 1}
 
 # RUNS OF THE REGULATOR BENCHES
 # A run folder holds what signoff leaves for the post: the deck that ran, ngspice's log and the tables.
@@ -546,8 +692,8 @@ test fallback-1 {every deck bench has a post of post.tcl under its own name} -bo
             lappend wrong $name
         }
     }
-    # the 14 deck benches of the configuration, so that a file the reader misses cannot pass
-    list [expr {$count >= 14}] $wrong
+    # the 22 deck benches of the configuration, so that a file the reader misses cannot pass
+    list [expr {$count >= 22}] $wrong
 } -result {1 {}}
 
 test fallback-2 {every deck bench refuses a run from the transient fallback} -body {
@@ -600,7 +746,9 @@ test post-1 {an unknown bench fails} -body {
     post [temporaryDirectory] nobench
 } -match glob -result {*unknown bench*}
 
-foreach dir [concat {good low down missing overshoot passon swing passhigh passstored} $run_folders] {
+foreach dir [concat {good low down missing overshoot atest pass_good pass_on pass_swing pass_high pass_stored pass_en_low
+        pass_peaks pass_return guard_good guard_peak guard_edge guard_off guard_garbled unpowered_good unpowered_ramp
+        unpowered_short} $run_folders] {
     file delete -force [file join [temporaryDirectory] $dir]
 }
 cleanupTests

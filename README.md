@@ -146,7 +146,7 @@ The divider's midpoint comes out on `tap` and the amplifier's input is `fb`, whi
 We need the `signoff` command, the project's sign-off, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The build also needs ngspice 45, xschem, Magic, Netgen, KLayout (with its Python module under `$PYTHON_EXE`), OpenVAF, Icarus Verilog (iverilog and vvp), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, gnuplot, Tcl 8.6 with tcllib, and the ihp-sg13g2 kit under `$PDK_ROOT`.
 
 ```
-make               # leaf netlists, the drawn core's GDS and LVS netlist, the compiled model, the register for d_cosim, the full-chip stimulus
+make               # leaf netlists, the drawn core's GDS and LVS netlist, the compiled model, the register for d_cosim, the full-chip stimuli
 make test          # tcltest tests, the own layout-rule script on the core, then signoff run on every configuration in signoff/
 make datasheet     # after make test: the characteristics tables of the datasheet and this README, and the plots
 make model-record  # outside CI: a 1 ms load profile on the model, recorded in doc/model_record.md
@@ -199,7 +199,7 @@ Pass on puts vin on vout, so the mode logic admits it only while vin is under th
 |---|---|
 | schematic/ | xschem leaf cells, and the scripts that type out three of them |
 | spice/ | hand-written SPICE levels above the leaves |
-| benches/ | ngspice decks, the frame that every regulator deck includes (`frame.inc`), their post-processing (`post.tcl`) and the full-chip stimulus script |
+| benches/ | ngspice decks, the frame that every regulator deck includes (`frame.inc`), their post-processing (`post.tcl`) and the script that types out the full-chip stimuli |
 | tcl/ | the shared Tcl library: measurements and number readers (`measure.tcl`) and the command benches' simulator helpers (`command.tcl`) |
 | benches/blocks/ | block benches of the level shifter, mode logic and test switches |
 | rtl/ | the test register in SystemVerilog |

@@ -266,7 +266,7 @@ The routed block holds 13 flip-flops and 16 logic cells on a die of 89.28 um by 
 
 ## Production test
 
-The sequence below is the one that the full-chip bench runs at every corner, with the register in d_cosim and the level shifters, mode logic and switches as transistors. Frames are written as key, reserved bits and code.
+The full-chip benches run the sequence below at every corner, with the register in d_cosim and the level shifters, mode logic and switches as transistors. It is split into four runs side by side, each from its own reset and en. The full_chip bench takes steps 1 to 4, the normal frame of step 5, and steps 10 and 11. The full_chip_pass bench takes steps 5 to 9 with vin at 3.6 V from the start, and the full_chip_unpowered bench the removal of dvdd. Frames are written as key, reserved bits and code.
 
 1. Apply dvdd and vin with en low, hold rst_n low, then release it. The register is in normal mode.
 2. Raise en. Check vout within 2% of 1.2 V at 0.1 and at 5 mA.
@@ -280,7 +280,9 @@ The sequence below is the one that the full-chip bench runs at every corner, wit
 10. Shift in 1010_00_11 for power down. vin draws under 1 uA, and vout falls under 0.1 V.
 11. Shift in 1010_00_00. vout settles within 1% of 1.2 V in 20 us.
 
-The bench then removes dvdd and ramps vin up in 1 us and in 1 ms, and vout must stay under 0.1 V through both.
+After regulating, the full_chip_unpowered bench removes dvdd and ramps vin up in 1 us and in 1 ms, and vout must stay under 0.1 V through both.
+
+The full_chip_pass_guard bench holds vin at 3.6 V with no load and stores pass on while regulating. It then lowers en for 20 us and raises it again, writes power down and then normal, and writes power down and then pass on straight after it. Each of these restarts the bias with pass on stored or just written, and vout must stay under 1.5 V through each and return within 2% of 1.2 V after it.
 
 ## Layout
 
