@@ -242,7 +242,7 @@ proc bench_full_chip {} {
 }
 
 # These decks measure and print their own figures, so only their log is checked here.
-foreach name {register_cosim level_shifter mode_logic test_switches lockout} {
+foreach name {register_cosim level_shifter mode_logic test_switches lockout lockout_sweep} {
     proc bench_$name {} {}
 }
 

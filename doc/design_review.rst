@@ -13,9 +13,9 @@ the model's planted fault added case L5. The signed-off regulator was then
 driven through supply edges, mode changes and faults (P1 to P11), and the
 plan's new parts were read once more (Q1 to Q5). The protected regulator was
 reviewed in the same way (S1 to S12) and its revised plan read once more (T1 to
-T8). Rows S2, S4, S7 and T1 to T8 that concern the gate driver, the current
-limit's loop and the current target are below; the other S and T cases come
-with later work. A row whose repair comes with later work names its entry in
+T8). Rows S2, S4, S5, S7 and T1 to T8 that concern the gate driver, the
+current limit's loop, the current target and the lockout's rows are below;
+the other S and T cases come with later work. A row whose repair comes with later work names its entry in
 ``signoff/pending``.
 
 .. list-table::
@@ -267,8 +267,8 @@ with later work. A row whose repair comes with later work names its entry in
        re-armed only by power down, and the loop winds up in dropout.
      - serious
      - Under-voltage lockout ``kholdo_uvlo``: an rhigh divider into an
-       NMOS-input comparator against vref, rising at 1.91 to 1.92 V with
-       56 to 69 mV of hysteresis. Below it the switches take their
+       NMOS-input comparator against vref, rising at 1.88 to 1.93 V with
+       54 to 72 mV of hysteresis over the corners and mismatch. Below it the switches take their
        power-down state with the bias on and the soft start is re-armed. A
        capacitor across the divider's upper legs lets it act within 0.3 us
        of a 2 us fall, before the wound-up loop overshoots.
@@ -290,7 +290,8 @@ with later work. A row whose repair comes with later work names its entry in
      - Pass on written at vin 3.6 V puts 3.60 V on vout within 50 ns.
      - serious
      - The mode logic admits pass on only while the lockout's second
-       detector reads vin under the pass level (1.39 to 1.42 V). Above it a
+       detector reads vin under the pass level (1.38 to 1.48 V over the
+       corners and mismatch). Above it a
        stored pass on leaves the regulator locked out or regulating.
      - full-chip checks ``pass_high_vin_error_pct``,
        ``pass_on_error_pct``, ``pass_swing_vout_max_v``; ``lockout_pass_level_low``,
@@ -369,11 +370,11 @@ with later work. A row whose repair comes with later work names its entry in
      - A comparator against vref has no headroom at the vin levels where it
        must read low.
      - serious
-     - Each detector's output node is pulled up only by its own tap-side
-       current through a mirror, and a leaker and the vref-side device hold
-       it low otherwise, so with no current both outputs read vin low. The
-       divider opens at its foot in power down, where the taps then sit at
-       vin.
+     - Each output reads its safe state with no comparator current: a leaker
+       to vss holds the lockout's comparator node low, so low_vin reads vin
+       low, and three long PMOS leakers to vin hold the pass level's node
+       high, so under_pass reads above the pass level (see T6). The divider
+       opens at its foot in power down, where the taps then sit at vin.
      - ``lockout_held_levels`` (0.6, 1.0 and 1.3 V from ramps and falls,
        every corner)
    * - Q3
@@ -412,6 +413,17 @@ with later work. A row whose repair comes with later work names its entry in
        beside 240 ohm), and a 0.5 mA step inside the overload is measured
        for overshoot and ring lobes.
      - ``limit_loop_overshoot``, ``limit_loop_ring_lobes`` (every corner)
+   * - S5
+     - The lockout rows ran without mismatch, which spreads the rising
+       threshold four times more than the corners.
+     - moderate
+     - The threshold rows run with 16 mismatch samples at every corner.
+       Over those 80 runs the rising threshold reaches 1.930 V, the
+       hysteresis falls to 53.7 mV and the pass level spans 1.376 to
+       1.475 V, so the divider was not retuned.
+     - ``lockout_rising``, ``lockout_hysteresis``,
+       ``lockout_pass_level_low``, ``lockout_pass_level_high``,
+       ``lockout_sweep_edges``
    * - S7
      - Line edges of 1 us also failed at fast_hot.
      - moderate
@@ -430,6 +442,16 @@ with later work. A row whose repair comes with later work names its entry in
        on v2.
      - ``overload_release_overshoot``; ``short_circuit_limit_low``,
        ``short_circuit_limit_high``
+   * - T2
+     - The whole lockout bench over 16 samples at five corners would cost
+       about 50 core-minutes.
+     - serious
+     - The bench is split. The sweep deck holds one lockout stage and its
+       slow ramp, about 2 s a run, so its 80 sampled runs take about a
+       minute on two cores. The held levels run once a corner, about 30 s
+       a run, since their nearest level lies about seven sigma from a
+       threshold.
+     - ``lockout_sweep`` and ``lockout`` benches
    * - T3
      - A capacitor from vin to v2 cannot slew v2.
      - moderate
@@ -451,6 +473,17 @@ with later work. A row whose repair comes with later work names its entry in
      - moderate
      - The overload bench also runs 100 ohm, where the limit just acts.
      - ``overload_release_overshoot`` at ``rover`` 100
+   * - T6
+     - Telling both detectors to read vin low without current repeats S1
+       for the pass level, and the held-level checks failed a correct
+       repair.
+     - moderate
+     - Without tail current under_pass reads above the pass level. The
+       held-level deck checks under_pass under the pass level at 1.3 V
+       with the bias running on every path there, above it at 2.0 and
+       3.6 V, above it at 1.3, 2.0 and 3.6 V with nbias held at 0 V, and
+       accepts either state at 0.6 and 1.0 V.
+     - ``lockout_held_levels`` (every corner)
    * - T7
      - An .ac in the limit state needs an operating point of the railed loop.
      - moderate

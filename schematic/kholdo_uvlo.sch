@@ -206,3 +206,11 @@ C {sg13g2_pr/cap_cmim.sym} 1800 420 0 0 {name=CUNDERPASS model=cap_cmim w=7e-6 l
 C {lab_pin.sym} 1800 390 0 0 {name=l218 lab=vin}
 C {lab_pin.sym} 1800 450 0 0 {name=l219 lab=pass_ok}
 T {pass_ok follows a vin ramp from 0 V, so under_pass stays low} 1820 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 700 0 0 {name=CLEAK1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 670 0 0 {name=l220 lab=vin}
+C {lab_pin.sym} 2100 730 0 0 {name=l221 lab=pass_leak1}
+T {carries the leakers' channel charge, which would pull this node far below vss on a fast vin ramp} 2120 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 900 0 0 {name=CLEAK2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 870 0 0 {name=l222 lab=vin}
+C {lab_pin.sym} 2100 930 0 0 {name=l223 lab=pass_leak2}
+T {as CLEAK1} 2120 890 0 0 0.2 0.2 {}

@@ -137,26 +137,26 @@ test test_switches-2 {swapped v2 switches are caught} -body {
         "Bc2 c2 vss v = 0.5*v(vin,vss) - v(off_b,vss)\nBc3 c3 vss v = v(pass,vss) - 0.5*v(vin,vss)"]] failures
 } -result 4
 
-set lockout_low {Blow low_vin vss v = v(vin,vss)*0.5*(1-tanh((v(vin,vss)-1.72-0.08*v(lock_delayed,vss))*5000))}
-set lockout_under {Bunder under_pass vss v = v(vin,vss)*0.5*(1-tanh((v(vin,vss)-1.42-0.02*v(pass_delayed,vss))*5000))}
+set lockout_low {Blow low_vin vss v = v(vin,vss)*(1-v(running,vss)*0.5*(1+tanh((v(vin,vss)-1.72-0.08*v(lock_delayed,vss))*5000)))}
+set lockout_under {Bunder under_pass vss v = v(vin,vss)*v(running,vss)*0.5*(1-tanh((v(vin,vss)-1.42-0.02*v(pass_delayed,vss))*5000))}
 
-test lockout-1 {the stand-in's thresholds, pass levels and 1.5 uA are read} -body {
-    set f [block_bench lockout]
+test lockout_sweep-1 {the stand-in's thresholds and pass levels are read} -body {
+    set f [block_bench lockout_sweep]
     list [dict get $f failures] [near [dict get $f rising_v] 1.80 0.003] [near [dict get $f falling_v] 1.72 0.003] \
         [near [dict get $f hysteresis_v] 0.08 0.003] [near [dict get $f pass_rising_v] 1.44 0.003] \
         [near [dict get $f pass_falling_v] 1.42 0.003] [near [dict get $f pass_level_low_v] 1.42 0.003] \
-        [near [dict get $f pass_level_high_v] 1.44 0.003] [near [dict get $f iq_ua] 1.5 0.01]
-} -result {0 1 1 1 1 1 1 1 1}
+        [near [dict get $f pass_level_high_v] 1.44 0.003]
+} -result {0 1 1 1 1 1 1 1}
 
 # The sweep turns from rising to falling at 630 us.
-test lockout-2 {pass levels in the other order give the same low and high} -body {
-    set f [block_bench lockout [list kholdo_uvlo {-1.42-0.02*v(pass_delayed,vss)} {-1.42-0.02*u(time-630e-6)}]]
+test lockout_sweep-2 {pass levels in the other order give the same low and high} -body {
+    set f [block_bench lockout_sweep [list kholdo_uvlo {-1.42-0.02*v(pass_delayed,vss)} {-1.42-0.02*u(time-630e-6)}]]
     list [dict get $f failures] [near [dict get $f pass_rising_v] 1.42 0.003] [near [dict get $f pass_falling_v] 1.44 0.003] \
         [near [dict get $f pass_level_low_v] 1.42 0.003] [near [dict get $f pass_level_high_v] 1.44 0.003]
 } -result {0 1 1 1 1}
 
-test lockout-3 {swapped outputs read a lockout without hysteresis and a pass level of 1.8 V} -body {
-    set f [block_bench lockout [list \
+test lockout_sweep-3 {swapped outputs read a lockout without hysteresis and a pass level of 1.8 V} -body {
+    set f [block_bench lockout_sweep [list \
         kholdo_uvlo {Blow low_vin vss} {Blow under_pass vss} \
         kholdo_uvlo {Bunder under_pass vss} {Bunder low_vin vss} \
         kholdo_uvlo {lock_state vss v = v(low_vin,vss)} {lock_state vss v = v(under_pass,vss)} \
@@ -164,22 +164,73 @@ test lockout-3 {swapped outputs read a lockout without hysteresis and a pass lev
     list [expr {[dict get $f hysteresis_v] < 0.05}] [expr {[dict get $f pass_level_high_v] > 1.5}]
 } -result {1 1}
 
-test lockout-4 {a hysteresis 50 mV too small is read as 30 mV} -body {
-    set f [block_bench lockout [list kholdo_uvlo {-1.72-0.08*v(lock_delayed,vss)} {-1.77-0.03*v(lock_delayed,vss)}]]
+test lockout_sweep-4 {a hysteresis 50 mV too small is read as 30 mV} -body {
+    set f [block_bench lockout_sweep [list kholdo_uvlo {-1.72-0.08*v(lock_delayed,vss)} {-1.77-0.03*v(lock_delayed,vss)}]]
     near [dict get $f hysteresis_v] 0.03 0.003
 } -result 1
 
-test lockout-5 {low_vin stuck high fails both thresholds and both levels above them} -body {
-    dict get [block_bench lockout [list kholdo_uvlo $lockout_low {Blow low_vin vss v = v(vin,vss)}]] failures
-} -result 4
+test lockout_sweep-5 {low_vin stuck high leaves both thresholds unmeasured} -body {
+    set f [block_bench lockout_sweep [list kholdo_uvlo $lockout_low {Blow low_vin vss v = v(vin,vss)}]]
+    list [dict get $f failures] [dict exists $f rising_v] [dict exists $f hysteresis_v]
+} -result {2 0 0}
 
-test lockout-6 {under_pass stuck low fails every level below the pass level and both pass measures} -body {
-    dict get [block_bench lockout [list kholdo_uvlo $lockout_under {Bunder under_pass vss v = 0}]] failures
-} -result 17
+test lockout_sweep-6 {under_pass stuck low leaves both pass levels unmeasured} -body {
+    set f [block_bench lockout_sweep [list kholdo_uvlo $lockout_under {Bunder under_pass vss v = 0}]]
+    list [dict get $f failures] [dict exists $f pass_level_low_v] [dict exists $f pass_level_high_v]
+} -result {2 0 0}
 
-test lockout-7 {a lockout that chatters around its threshold is counted} -body {
-    set f [block_bench lockout [list kholdo_uvlo {-1.72-0.08*v(lock_delayed,vss)} {-1.76-0.01*sin(2*3.14159*100e3*time)}]]
+test lockout_sweep-7 {a lockout that chatters around its threshold is counted} -body {
+    set f [block_bench lockout_sweep [list kholdo_uvlo {-1.72-0.08*v(lock_delayed,vss)} {-1.76-0.01*sin(2*3.14159*100e3*time)}]]
     list [expr {[dict get $f extra_edges] > 0}] [expr {[dict get $f failures] > 0}]
 } -result {1 1}
+
+# On the fall under_pass is watched down to 1.3 V, so a return to "above" at 1.32 V is an extra
+# edge and one at 1.2 V is not.
+test lockout_sweep-8 {under_pass leaving "under" on the fall counts above 1.3 V only} -body {
+    set late [block_bench lockout_sweep [list kholdo_uvlo {v(vin,vss)*v(running,vss)*0.5*(1-tanh} \
+        {v(vin,vss)*v(running,vss)*0.5*(1+tanh((v(vin,vss)-1.2)*5000))*0.5*(1-tanh}]]
+    set early [block_bench lockout_sweep [list kholdo_uvlo {v(vin,vss)*v(running,vss)*0.5*(1-tanh} \
+        {v(vin,vss)*v(running,vss)*0.5*(1+tanh((v(vin,vss)-1.32)*5000))*0.5*(1-tanh}]]
+    list [dict get $late extra_edges] [dict get $late failures] [dict get $early extra_edges] [dict get $early failures]
+} -result {0 0 1 1}
+
+test lockout_sweep-9 {a cell with one port fewer gives no figure} -body {
+    block_bench lockout_sweep [list kholdo_uvlo {vin vss vref off_b nbias low_vin under_pass} {vin vss vref nbias low_vin under_pass}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] lockout_sweep]
+} -returnCodes error -match glob -result {*Too many parameters for subcircuit type "kholdo_uvlo"*}
+
+test lockout-1 {the stand-in's held levels and 1.5 uA are read} -body {
+    set f [block_bench lockout]
+    list [dict get $f failures] [near [dict get $f iq_ua] 1.5 0.01] [near [dict get $f under_pass_slow_1v3] 1.3 0.01] \
+        [near [dict get $f under_pass_off_1v3] 0 0.01] [near [dict get $f low_vin_off_3v6] 3.6 0.01] \
+        [near [dict get $f low_vin_slow_2v0] 0 0.01]
+} -result {0 1 1 1 1 1}
+
+test lockout-2 {under_pass that reads "under" without tail current fails at 1.3 V and on the ramps} -body {
+    dict get [block_bench lockout [list kholdo_uvlo {v(vin,vss)*v(running,vss)*0.5*(1-tanh} {v(vin,vss)*0.5*(1-tanh}]] failures
+} -result 4
+
+test lockout-3 {under_pass stuck low fails the three paths to 1.3 V} -body {
+    dict get [block_bench lockout [list kholdo_uvlo $lockout_under {Bunder under_pass vss v = 0}]] failures
+} -result 3
+
+test lockout-4 {low_vin stuck high fails both levels above the threshold} -body {
+    dict get [block_bench lockout [list kholdo_uvlo $lockout_low {Blow low_vin vss v = v(vin,vss)}]] failures
+} -result 2
+
+test lockout-5 {low_vin stuck low fails every level below the threshold and every ramp} -body {
+    dict get [block_bench lockout [list kholdo_uvlo $lockout_low {Blow low_vin vss v = 0}]] failures
+} -result 21
+
+test lockout-6 {low_vin that needs tail current to read vin low fails with the bias off at 2.0 and 3.6 V} -body {
+    dict get [block_bench lockout [list kholdo_uvlo {(1-v(running,vss)*0.5*} {(1-0.5*}]] failures
+} -result 4
+
+test lockout-7 {a cell with one port fewer gives no figure} -body {
+    block_bench lockout [list kholdo_uvlo {vin vss vref off_b nbias low_vin under_pass} {vin vss vref nbias low_vin under_pass}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] lockout]
+} -returnCodes error -match glob -result {*Too many parameters for subcircuit type "kholdo_uvlo"*}
 
 cleanupTests

@@ -178,7 +178,8 @@ The conditions of each row are those of its bench:
 | overload_release_overshoot_fast, overload_release_settling_fast | the same overload removed with 100 ns edges (stretch) |
 | load_release_overshoot, load_release_settling | 150 ohm (8 mA, under the limit) switched in and removed to no load with 100 ns edges (stretch) |
 | limit_loop_overshoot, limit_loop_ring_lobes | 50 ohm beside 240 ohm from enable, so the current limit holds the output, and a 0.5 mA step on and off with 100 ns edges; overshoot past the final change in percent of it, and excursions over a tenth of it |
-| lockout_rising, lockout_hysteresis, lockout_pass_level_low, lockout_pass_level_high, lockout_held_levels | the lockout with the bias alone, vin swept at 0.2 V per 100 us, and held at 0.6, 1.0, 1.3, 2.0 and 3.6 V after ramps and falls |
+| lockout_rising, lockout_hysteresis, lockout_pass_level_low, lockout_pass_level_high, lockout_sweep_edges | the lockout with the bias alone, vin swept from 1.0 to 2.2 V and back at 0.2 V per 100 us, 16 mismatch samples a corner |
+| lockout_held_levels | the lockout held at 0.6, 1.0, 1.3, 2.0 and 3.6 V after ramps from 0 V and falls from 3.0 V with the bias running, and at 1.3, 2.0 and 3.6 V with nbias held at 0 V |
 | output_noise | .noise from the reference source, integrated from 10 Hz to 100 kHz, 5 mA |
 | phase_margin, phase_margin_no_load | .ac with Tian's probe in the tap to fb tie, at 0.1 and 5 mA, and at no load |
 | undershoot | 0.1 to 5 mA step with 1 us edges, drop below the value before the step |
@@ -242,7 +243,7 @@ After a release the output rises briefly and then dips further below 1.2 V than 
 | atest | 10 | v1 to atest through a transmission gate and 200 kohm, regulation continues |
 | power down | 11, or en low | bias off, v1 to vss, v2 to vin, output discharged, no path from vin |
 
-Power down wins over every test mode, and pass on and atest act only while en is high. Pass on is admitted only while vin lies under the pass level (1.39 to 1.42 V over the corners). Between the pass level and the lockout threshold a stored pass on leaves the regulator locked out, and above the threshold it leaves it regulating, so pass on never puts more than about 1.46 V on the load. With dvdd absent every level shifter settles to its inactive level, so the regulator is off and no test mode is set.
+Power down wins over every test mode, and pass on and atest act only while en is high. Pass on is admitted only while vin lies under the pass level (1.38 to 1.48 V over the corners and mismatch), and only while the bias runs. Between the pass level and the lockout threshold a stored pass on leaves the regulator locked out, and above the threshold it leaves it regulating, so pass on never puts more than about 1.48 V on the load. With dvdd absent every level shifter settles to its inactive level, so the regulator is off and no test mode is set.
 
 The register shifts an 8-bit frame on the rising edge of sclk, MSB first, and applies it on the rising edge of sle. No output changes while a frame shifts. sdo carries the frame's MSB.
 
