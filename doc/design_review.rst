@@ -265,8 +265,8 @@ T8). A row whose repair comes with later work names its entry in
        re-armed only by power down, and the loop winds up in dropout.
      - serious
      - Under-voltage lockout ``kholdo_uvlo``: an rhigh divider into an
-       NMOS-input comparator against vref, rising at 1.91 to 1.92 V with
-       56 to 69 mV of hysteresis. Below it the switches take their
+       NMOS-input comparator against vref, rising at 1.88 to 1.93 V with
+       54 to 72 mV of hysteresis over the corners and mismatch. Below it the switches take their
        power-down state with the bias on and the soft start is re-armed. A
        capacitor across the divider's upper legs lets it act within 0.3 us
        of a 2 us fall, before the wound-up loop overshoots.
@@ -435,6 +435,17 @@ T8). A row whose repair comes with later work names its entry in
        beside 240 ohm), and a 0.5 mA step inside the overload is measured
        for overshoot and ring lobes.
      - ``limit_loop_overshoot``, ``limit_loop_ring_lobes`` (every corner)
+   * - S5
+     - The lockout rows ran without mismatch, which spreads the rising
+       threshold four times more than the corners.
+     - moderate
+     - The threshold rows run with 16 mismatch samples at every corner.
+       Over those 80 runs the rising threshold reaches 1.930 V, the
+       hysteresis falls to 53.7 mV and the pass level spans 1.376 to
+       1.475 V, so the divider was not retuned.
+     - ``lockout_rising``, ``lockout_hysteresis``,
+       ``lockout_pass_level_low``, ``lockout_pass_level_high``,
+       ``lockout_sweep_edges``
    * - S6
      - The loop bench at tt had no operating point for one of 16 samples, and
        the whole regulator on a resistive load none at three corners.
@@ -493,6 +504,16 @@ T8). A row whose repair comes with later work names its entry in
        on v2.
      - ``overload_release_overshoot``; ``short_circuit_limit_low``,
        ``short_circuit_limit_high``
+   * - T2
+     - The whole lockout bench over 16 samples at five corners would cost
+       about 50 core-minutes.
+     - serious
+     - The bench is split. The sweep deck holds one lockout stage and its
+       slow ramp, about 2 s a run, so its 80 sampled runs take about a
+       minute on two cores. The held levels run once a corner, about 30 s
+       a run, since their nearest level lies about seven sigma from a
+       threshold.
+     - ``lockout_sweep`` and ``lockout`` benches
    * - T3
      - A capacitor from vin to v2 cannot slew v2.
      - moderate
@@ -515,14 +536,16 @@ T8). A row whose repair comes with later work names its entry in
      - The overload bench also runs 100 ohm, where the limit just acts.
      - ``overload_release_overshoot`` at ``rover`` 100
    * - T6
-     - Both detectors told to read vin low without current would repeat S1
-       for the pass level.
+     - Telling both detectors to read vin low without current repeats S1
+       for the pass level, and the held-level checks failed a correct
+       repair.
      - moderate
-     - Each reads its own safe state (see S1). The lockout bench checks
-       under_pass under the pass level at 1.3 V with the bias running, above
-       it with nbias at 0 and at 2.0 and 3.6 V, and accepts either at 0.6 and
-       1.0 V.
-     - ``lockout_held_levels``
+     - Without tail current under_pass reads above the pass level. The
+       held-level deck checks under_pass under the pass level at 1.3 V
+       with the bias running on every path there, above it at 2.0 and
+       3.6 V, above it at 1.3, 2.0 and 3.6 V with nbias held at 0 V, and
+       accepts either state at 0.6 and 1.0 V.
+     - ``lockout_held_levels`` (every corner)
    * - T7
      - An .ac in the limit state needs an operating point of the railed loop.
      - moderate

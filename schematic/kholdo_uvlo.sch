@@ -173,12 +173,12 @@ C {lab_pin.sym} 580 420 0 0 {name=l104 lab=pass_up}
 C {lab_pin.sym} 620 450 0 0 {name=l105 lab=pass_ok}
 C {lab_pin.sym} 620 420 0 0 {name=l106 lab=vin}
 T {as MLOCKUP} 640 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MPASSLEAK l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MPASSLEAK l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l119 lab=vin}
 C {lab_pin.sym} 1180 800 0 0 {name=l120 lab=nbias}
 C {lab_pin.sym} 1220 830 0 0 {name=l121 lab=pass_ok}
 C {lab_pin.sym} 1220 800 0 0 {name=l122 lab=vin}
-T {leaker to vin, on while nbias is low: under_pass reads above the pass level without tail current, and the running bias turns it nearly off at the pass level} 1240 750 0 0 0.2 0.2 {}
+T {pull-up on vin while nbias is low: under_pass reads above the pass level without tail current, also while vin returns fast with pass on stored. The running bias turns it nearly off at the pass level.} 1240 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 420 0 0 {name=MPASSOUTP l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 390 0 0 {name=l125 lab=vin}
 C {lab_pin.sym} 1480 420 0 0 {name=l126 lab=pass_ok}
@@ -191,7 +191,3 @@ C {lab_pin.sym} 1480 600 0 0 {name=l130 lab=pass_ok}
 C {lab_pin.sym} 1520 630 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1520 600 0 0 {name=l132 lab=vss}
 T {as MLOCKOUTN} 1540 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 420 0 0 {name=CUNDERPASS model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 390 0 0 {name=l218 lab=vin}
-C {lab_pin.sym} 1800 450 0 0 {name=l219 lab=pass_ok}
-T {pass_ok follows a vin ramp from 0 V, so under_pass stays low} 1820 410 0 0 0.2 0.2 {}
