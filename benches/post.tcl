@@ -101,8 +101,10 @@ proc bench_quiescent {} {
 }
 
 proc bench_accuracy {} {
-    set vout [measure::printed_value [file join $::env(SIGNOFF_DIR) operating_point.txt] v(vout)]
-    figure vout_error_pct [expr {100.0 * abs($vout - [param target]) / [param target]}]
+    set vout [waveform vout.txt]
+    set to [lindex $vout end 0]
+    set final [measure::average $vout [expr {$to - [param flat_window]}] $to]
+    figure vout_error_pct [expr {100.0 * abs($final - [param target]) / [param target]}]
 }
 
 # Settling within 1% of the final value, from en rising or from the end of the input ramp.

@@ -453,9 +453,9 @@ T8). A row whose repair comes with later work names its entry in
      - The node set left most logic nodes at 0 V, and Newton swung those
        that sit at vin through their gates. Every logic node is now hinted
        at its rail. The solution was the same by three routes, so it is
-       single. The accuracy bench reads the operating point again.
-     - ``phase_margin_mismatch`` (tt, 16 samples, 0.1 and 5 mA);
-       ``output_accuracy`` (160 operating points)
+       single. Some samples still need gmin stepping, so the accuracy bench
+       keeps its start from en low.
+     - ``phase_margin_mismatch`` (tt, 16 samples, 0.1 and 5 mA)
    * - S7
      - Line edges of 1 us also failed at fast_hot.
      - moderate

@@ -398,21 +398,40 @@ test supply_rejection-2 {an output below its target gives no rejection figure} -
     list [figure_of $output psrr_1k_db] [string match "*vout is 1.15 V*" $output]
 } -result {{no psrr_1k_db} 1}
 
-proc accuracy_run {name {printed {}}} {
-    run_folder $name [dict create run.sp "* accuracy\n.param target=1.2 iload=5m\n" run.log $::normal_log \
-        operating_point.txt $printed]
+# From en at 2 us the output settles to a level, and the last 5 us are averaged. A change sets vout
+# to a level between two times in us.
+proc accuracy_run {name level {changes {}}} {
+    set output "time v(vout)\n"
+    for {set k 0} {$k <= 400} {incr k} {
+        set us [expr {$k * 0.1}]
+        set vout [expr {$us < 2 ? 0.0 : $level * (1 - exp(-($us - 2) / 2.0))}]
+        foreach {wave value} $changes {
+            lassign $value from to set_level
+            if {$us >= $from && $us < $to} { set $wave $set_level }
+        }
+        append output [format "%.10e %.10e\n" [expr {$us * 1e-6}] $vout]
+    }
+    run_folder $name [dict create run.sp "* accuracy\n.param target=1.2 iload=5m flat_window=5u enable_at=2u\n" \
+        run.log $::normal_log vout.txt $output]
 }
 
-test accuracy-1 {an output 6 mV high and one 12 mV low read 0.5% and 1%} -body {
-    list [format %.3f [figure_of [post [accuracy_run accuracy_high [printed_vout 1.206]] accuracy] vout_error_pct]] \
-        [format %.3f [figure_of [post [accuracy_run accuracy_low [printed_vout 1.188]] accuracy] vout_error_pct]]
+test accuracy-1 {an output settling 6 mV high and one 12 mV low read 0.5% and 1%} -body {
+    list [format %.3f [figure_of [post [accuracy_run accuracy_high 1.206] accuracy] vout_error_pct]] \
+        [format %.3f [figure_of [post [accuracy_run accuracy_low 1.188] accuracy] vout_error_pct]]
 } -result {0.500 1.000}
 
-test accuracy-2 {a missing or garbled operating point gives no figure} -body {
-    set dir [accuracy_run accuracy_missing [printed_vout 1.2]]
-    file delete [file join $dir operating_point.txt]
-    list [figure_of [post $dir accuracy] vout_error_pct] \
-        [figure_of [post [accuracy_run accuracy_garbled "v(vout) = 1,2\n"] accuracy] vout_error_pct]
+test accuracy-2 {only the last 5 us count} -body {
+    format %.3f [figure_of [post [accuracy_run accuracy_early 1.2 {vout {20 30 1.5}}] accuracy] vout_error_pct]
+} -result {0.000}
+
+test accuracy-3 {a missing or garbled output table gives no figure} -body {
+    set dir [accuracy_run accuracy_missing 1.2]
+    file delete [file join $dir vout.txt]
+    set garbled [accuracy_run accuracy_garbled 1.2]
+    set channel [open [file join $garbled vout.txt] a]
+    puts $channel "4.1e-5 1,2"
+    close $channel
+    list [figure_of [post $dir accuracy] vout_error_pct] [figure_of [post $garbled accuracy] vout_error_pct]
 } -result {{no vout_error_pct} {no vout_error_pct}}
 
 test quiescent-1 {a regulating run gives its current and the current of each block} -body {

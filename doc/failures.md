@@ -244,12 +244,18 @@ Each entry is a failure met while the first circuit was built, with its cause an
 ## Pass-level leaker as a three-device stack
 - Failed: a leaker of one PMOS with its gate on vss lowered the falling pass level to 1.316 V at slow_cold, under the 1.35 V limit, since the tail is weakest there (lockout bench at five corners). A stack of three such devices kept the level inside its window, but one of eight mismatch samples of the brown-out bench at fast_hot stopped with "timestep too small" at 52.6 us, as the pass-level comparator switched on vin's return, and the lockout bench at fast_cold stopped in the same way on the 1 us ramp to 1.3 V. The same brown-out sample ran through with the stack's two inner devices shorted out and every mismatch draw kept.
 - Cause: the stack's inner nodes are held only by subthreshold channels of 100 um, and the time-step control failed on them as pass_ok moved.
-- Fix: one PMOS whose gate is nbias. It is fully on while the bias is off and nearly off at the pass level once the bias runs, so the pass level is set by the comparator alone. The divider taps were moved to centre the level in its window (1.396 to 1.452 V over the corners, lockout bench without mismatch), and every brown-out sample at fast_hot then ran.
+- Fix: one PMOS whose gate is nbias. It is fully on while the bias is off and nearly off at the pass level once the bias runs, so the pass level is set by the comparator alone. The divider taps were moved to centre the level in its window, and every brown-out sample at fast_hot then ran.
+
+## Pass on released late with a ramp capacitor on pass_ok
+- Failed: with the 49 fF capacitor from vin to pass_ok that kept under_pass low on fast ramps, vout followed vin up to 1.566 V at slow_cold (1.506 to 1.577 V over the corners) while vin rose from 1.3 to 3.6 V in 20 us with pass on stored (full_chip_pass bench). A 16 fF capacitor still gave 1.519 V, a doubled tail 1.546 V, and an input pair of W/L 64 with a doubled tail 1.500 V.
+- Cause: at slow_cold and vin 1.45 V the pair's gates sit at vref, 0.6 V, in deep weak inversion, and the bias itself is weak, so the comparator has only tens of nanoamperes to lift pass_ok. pass_ok crossed the inverter's threshold about 1 us after tap2 crossed vref. Without the capacitor the release came 22 mV after the pass level, but then vin returning from 0 V in 1 us with pass on stored put 3.1 to 3.6 V on vout, since pass_ok lagged at 0 V while the bias started (a scratch bench of the pass guard sequence with vin collapsed and returned in 1 and 10 us).
+- Fix: no capacitor, and the pull-up gated by nbias at 0.5u/10u, strong while the bias starts and nearly off at the pass level once it runs. The release peak is 1.435 to 1.475 V over the corners, and the fast return from 0 V stays at or under 1.42 V, the 10 us return under 1.47 V (same scratch bench). The pass level over 16 samples at every corner lies within 1.394 to 1.458 V.
 
 ## Regulating operating point that failed for some mismatch samples
 - Failed: the loop bench at tt with 16 samples had no operating point for sample 9 at 0.1 and 5 mA, and an operating-point deck of the whole regulator failed in 9 of 320 runs over the five corners and 32 samples, after gmin stepping, the 100-step source ladder and ngspice's transient search (loop bench and a scratch operating-point deck, extracted core). Every node read NaN after the first Newton iterations, so the en level shifter's inverted input, the first row of ngspice's table, was named in the log without being the cause.
 - Cause: the node set hinted the regulating levels of the loop and of a few logic nodes, and left the other logic nodes at 0 V: the mode logic's inner gates, the inactive level shifters, the soft start's latch, the bias start-up and the lockout's comparator outputs. Many of them sit at vin, and Newton swung them through their gates' high gain. Three routes to a solution (one more node hinted, the slew boost's coupled node forced, a 100 us supply ramp) gave the same node voltages within 10 uV, so the solution itself is single.
-- Fix: every logic node is hinted at its rail in the shared frame. The same deck then converged in all 320 runs, 10 of them after gmin stepping, and in all 160 runs at vin 2.0 and 3.6 V (with the pass-level leaker gated by nbias). The accuracy bench reads its output from the operating point again, instead of a 40 us run from en low.
+- Fix: every logic node is hinted at its rail in the shared frame. The same deck then converged in all 320 runs, 10 of them after gmin stepping, and in all 160 runs at vin 2.0 and 3.6 V.
+- Still fragile: after the pass-level pull-up grew to 0.5u/10u, 24 of the 32 sampled loop runs at tt needed gmin stepping (all converged), and 2 of the 160 accuracy operating points at fast_hot and vin 2.0 V failed. Hints of the lockout's mirror diodes made it worse (3 of 160), so they were left out. The accuracy bench therefore stays a run from en low, which reaches every sample.
 
 ## Circuit faults that moved no model row
 - Tried as the circuit fault that the model must catch, each on a patched copy through the model bench at slow_hot and fast_cold (extracted core). The pass device and its sense finger at 1 um of length gave a model undershoot of 231.7 mV at slow_hot (256.2 mV on the transistors) and 119.6 mV at fast_cold, since the undershoot is set mostly by the gain stage's sink. Divider units ten times as long left the model's phase margin at 57.3 and 50.5 degrees, and divider units of rhigh at the rppd size at 68.7 and 65.6 degrees. Bias mirrors drawn with two units instead of four stopped the bench, because the current limit follows the bias and fell under 5 mA.
