@@ -439,10 +439,9 @@ T8). A row whose repair comes with later work names its entry in
      - The lockout rows ran without mismatch, which spreads the rising
        threshold four times more than the corners.
      - moderate
-     - The threshold rows run with 16 mismatch samples at every corner.
-       Over those 80 runs the rising threshold reaches 1.930 V, the
-       hysteresis falls to 53.7 mV and the pass level spans 1.376 to
-       1.475 V, so the divider was not retuned.
+     - The threshold rows run with 16 mismatch samples at every corner, on
+       a deck of the sweep alone. The divider's taps were moved to centre
+       the pass level in its window after the repair of S1.
      - ``lockout_rising``, ``lockout_hysteresis``,
        ``lockout_pass_level_low``, ``lockout_pass_level_high``,
        ``lockout_sweep_edges``

@@ -180,7 +180,7 @@ Pass on puts vin on vout, so the mode logic admits it only while vin is under th
 - The leaf cells are xschem schematics in `schematic/`. The level shifter, mode logic and test switches are typed out by the scripts in `schematic/generate/`, and the others are edited as schematics. `spice/kholdo_core.spice` (error amplifier and compensation) and `spice/kholdo.spice` (the whole analog part) are hand-written SPICE above them.
 - The compensation network was found by a sweep of the loop bench, since the no-load placement of the pole-zero script asks for a Cm2 that breaks the undershoot row. The script checks the chosen network at every corner (see `doc/compensation.md`).
 - A soft start, added after the first circuit overshot at enable, injects a decaying current into tap at enable and on a fast vin ramp. An arming latch lets the vin ramp start it only until regulation is first reached after power-up or power down, so a vin step while regulating leaves it alone. An output discharge switch holds vout low in power down.
-- The under-voltage lockout (`kholdo_uvlo`) compares an rhigh divider of vin with vref in two NMOS-input comparators. Below about 1.91 V rising and 1.85 V falling it puts the switches and the soft start in their power-down state with the bias left on, so every return of vin is the enable start. Its second detector admits pass on only under about 1.4 V. Each output reads its own safe state whenever its comparator has no current, which is the case below about 1 V, in power down and while the bias restarts: low_vin reads vin low, and under_pass reads above the pass level, pulled there by three long PMOS leakers to vin, so pass on waits for the bias. Each node between two leakers has a MIM capacitor to vin, since on a fast vin ramp the leakers' channel charge would otherwise pull it far below vss.
+- The under-voltage lockout (`kholdo_uvlo`) compares an rhigh divider of vin with vref in two NMOS-input comparators. Below about 1.91 V rising and 1.85 V falling it puts the switches and the soft start in their power-down state with the bias left on, so every return of vin is the enable start. Its second detector admits pass on only under about 1.4 V. Each output reads its own safe state whenever its comparator has no current, which is the case below about 1 V, in power down and while the bias restarts: low_vin reads vin low, and under_pass reads above the pass level, pulled there by a PMOS to vin whose gate is nbias, so pass on waits for the bias. That pull-up is strong while the bias starts, which also keeps pass on out while vin returns fast with pass on stored, and nearly off at the pass level once the bias runs.
 - The current limit (`kholdo_current_limit`) mirrors a sense finger of the pass device (1:80) against a bias copy and lifts v2 with the excess, at 11.4 to 19.3 mA. When a short opens, Cm1 and Cm2 carry the output's jump onto v1 and v2, so the output returns to 1.2 V without overshoot.
 - The v1 floor (`kholdo_v1_floor`) keeps the first stage from winding up while the current limit holds the output. An NMOS follower holds v1 0.06 to 0.12 V under its working level, with its gate set by a diode stack of one follower finger on a replica of the gain-stage input, so the floor follows the gain stage over the corners. The follower's drain is fed by a mirror of the current limit's excess, so the floor draws nothing until the limit acts, and it is turned off while v1_low ties v1 to vss. Its replica stack draws 0.2 uA from a tenth of a bias unit. With v1 at the floor the gain stage still sources some current onto v2, which lowers the current limit by about 9%.
 - The slew boost (`kholdo_slew_boost`) pulls v2 down while vin falls, so the pass device's gate follows an edge of 2 us, which the gain stage's 8 uA sink alone cannot do. An 11 pF capacitor from vin drives the source of a common-gate NMOS on v2. Its gate sits on a replica diode stack fed with about 10 nA, so it rests at about 40 nA, which a PMOS copy returns to v2, and conducts as soon as vin starts to fall. A diode on the coupled node takes the capacitor's current while vin rises and returns the node to rest, and a switch holds it at vss in power down. The block adds about 0.1 uA to the quiescent current at tt.

@@ -243,7 +243,7 @@ After a release the output rises briefly and then dips further below 1.2 V than 
 | atest | 10 | v1 to atest through a transmission gate and 200 kohm, regulation continues |
 | power down | 11, or en low | bias off, v1 to vss, v2 to vin, output discharged, no path from vin |
 
-Power down wins over every test mode, and pass on and atest act only while en is high. Pass on is admitted only while vin lies under the pass level (1.38 to 1.48 V over the corners and mismatch), and only while the bias runs. Between the pass level and the lockout threshold a stored pass on leaves the regulator locked out, and above the threshold it leaves it regulating, so pass on never puts more than about 1.48 V on the load. With dvdd absent every level shifter settles to its inactive level, so the regulator is off and no test mode is set.
+Power down wins over every test mode, and pass on and atest act only while en is high. Pass on is admitted only while vin lies under the pass level (1.35 to 1.5 V at every corner and mismatch sample, from the rows `lockout_pass_level_low` and `lockout_pass_level_high` in the characteristics table), and only while the bias runs. Between the pass level and the lockout threshold a stored pass on leaves the regulator locked out, and above the threshold it leaves it regulating. With vin rising from 1.3 to 3.6 V in 20 us and pass on stored, vout stays under 1.5 V (`full_chip_pass`). With dvdd absent every level shifter settles to its inactive level, so the regulator is off and no test mode is set.
 
 The register shifts an 8-bit frame on the rising edge of sclk, MSB first, and applies it on the rising edge of sle. No output changes while a frame shifts. sdo carries the frame's MSB.
 
