@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 10n 40u 0 50n
+tran 10n 40u 0 200n
 wrdata vout.txt v(vout)
 .endc
 .end

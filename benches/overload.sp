@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 5n 105u 0 20n
+tran 5n 105u 0 50n
 wrdata vout.txt v(vout)
 wrdata supply_current.txt i(vsupply)
 .endc
