@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 5n 100u 0 20n
+tran 5n 100u 0 50n
 wrdata vout.txt v(vout)
 .endc
 .end

@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 5n 160u 0 10n
+tran 5n 160u 0 50n
 wrdata vout.txt v(vout)
 wrdata short_current.txt i(vshort_meter)
 .endc

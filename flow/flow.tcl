@@ -128,6 +128,13 @@ proc main {} {
     # Yosys's abc hangs where TERM is unset and TMPDIR is long
     set ::env(TMPDIR) /tmp
 
+    # The flow's make runs its stages in order only as a make of its own. Under a parallel make
+    # (CI runs the tests with -j) the inherited job server and flags start stages before the files
+    # that they read exist.
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+        unset -nocomplain ::env($name)
+    }
+
     set make [list make -f [file join $::env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=[file join $::flow_dir config.mk] WORK_HOME=$work NUM_CORES=2]
     if {[catch {exec {*}$make finish > flow.log 2>@1}]} {

@@ -261,3 +261,8 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Tried as the circuit fault that the model must catch, each on a patched copy through the model bench at slow_hot and fast_cold (extracted core). The pass device and its sense finger at 1 um of length gave a model undershoot of 231.7 mV at slow_hot (256.2 mV on the transistors) and 119.6 mV at fast_cold, since the undershoot is set mostly by the gain stage's sink. Divider units ten times as long left the model's phase margin at 57.3 and 50.5 degrees, and divider units of rhigh at the rppd size at 68.7 and 65.6 degrees. Bias mirrors drawn with two units instead of four stopped the bench, because the current limit follows the bias and fell under 5 mA.
 - A pass device twice as large lowers the model's undershoot (130 to 100 mV at slow_hot with the parameters edited by hand), so it cannot be the fault either.
 - The fault kept is the divider drawn with the lockout's rhigh unit. Each leg grows to about 1.1 Mohm at tt, the tap's pole with the fb input falls to about 0.7 MHz, and the model's phase margin falls to 47.2, 44.6 and 43.8 degrees at tt, slow_cold and fast_cold (51.2 and 50.4 at slow_hot and fast_hot), while the regulator still carries 5 mA everywhere (model, load_step and accuracy benches on the patched copy).
+
+## Flow stopped under a parallel make
+- Failed: with the tests and the configurations run side by side by `make -k -j4`, the register's flow stopped with "No rule to make target 2_1_floorplan.sdc" (clean-clone `.ci/run`), so the three flow rows gave no value.
+- Cause: the flow's own make inherited the outer make's job server and flags, and ran its stages out of order.
+- Fix: the flow script clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow's make. The flow then passed under `make -j4` (19.53 ns of setup slack).
