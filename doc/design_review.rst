@@ -485,6 +485,19 @@ T8). A row whose repair comes with later work names its entry in
      - Bare labels, with one sentence where a device does the unexpected,
        and the faults listed in a table in the README.
      - the schematics' text
+   * - S11
+     - CI took 14 min 23 s, and one full-chip run of 1.63 ms set its
+       critical path.
+     - moderate
+     - The full-chip sequence is four benches of about a minute each, with
+       the register clocked only during frames. Accuracy, line-step,
+       brown-out, overload, load-step and short-circuit runs take larger
+       time steps where no figure moves by more than 0.4 mV, and the tests
+       run beside the configurations. A clean clone ran ``.ci/run`` in
+       11 min 19 s on 8 cores, still over the 10 minutes asked: the
+       configuration's runs are bound by about 70 minutes of CPU, not by one
+       run. Open in ``signoff/pending``.
+     - the CI log; entry ``ci_time`` in ``signoff/pending``
    * - S12
      - The table reader refused a repeated time point.
      - minor

@@ -14,29 +14,35 @@ KHOLDO is a 1.2 V capless low-noise LDO on IHP SG13G2. Its datasheet is [doc/dat
 | phase_margin | 5 corners, iload=0.0001 | 69.94 | 71.11 | 71.74 | >= 50 | deg | extracted core | met |
 | phase_margin | 5 corners, iload=0.005 | 71.4 | 72.39 | 72.67 | >= 50 | deg | extracted core | met |
 | phase_margin_no_load | 5 corners, iload=0 | 67.03 | 68.23 | 68.83 | >= 50 | deg | extracted core | met |
-| undershoot | 5 corners | 81.96 | 107.1 | 142.5 | <= 250 | mV | extracted core | met |
-| settling | 5 corners, iload=0.0001 | 5.968 | 8.412 | 9.337 | <= 20 | us | extracted core | met |
-| settling | 5 corners, iload=0.005 | 6.001 | 8.408 | 9.364 | <= 20 | us | extracted core | met |
-| power_up | 5 corners, ramp=1e-06 | 5.59 | 8.014 | 9.129 | <= 20 | us | extracted core | met |
+| undershoot | 5 corners | 81.95 | 107.1 | 142.5 | <= 250 | mV | extracted core | met |
+| settling | 5 corners, iload=0.0001 | 5.966 | 8.426 | 9.339 | <= 20 | us | extracted core | met |
+| settling | 5 corners, iload=0.005 | 5.998 | 8.405 | 9.361 | <= 20 | us | extracted core | met |
+| power_up | 5 corners, ramp=1e-06 | 5.59 | 8.017 | 9.077 | <= 20 | us | extracted core | met |
 | power_up | 5 corners, ramp=0.001 | 0 | 0 | 0 | <= 20 | us | extracted core | met |
-| psrr_1k | 5 corners | 96.15 | 104 | 104.9 | >= 45 | dB | extracted core | met |
-| psrr_100k | 5 corners | 28.53 | 33.56 | 39.06 | >= 25 | dB | extracted core | met |
-| output_accuracy | 5 corners, 16 samples, vdd=2.0 | 0.007684 | 0.1133 | 0.3148 | <= 2 | % | extracted core | met |
-| output_accuracy | 5 corners, 16 samples, vdd=3.6 | 0.007981 | 0.1129 | 0.313 | <= 2 | % | extracted core | met |
-| quiescent_current | tt | 88.9 | 88.9 | 88.9 | <= 100 | uA | extracted core | met |
-| model_agreement | tt | 9.578 | 9.578 | 9.578 | <= 15 | % | model, fitted from the extracted core | met |
+| psrr_1k | 5 corners | 96.11 | 103.9 | 104.8 | >= 45 | dB | extracted core | met |
+| psrr_100k | 5 corners | 28.39 | 33.39 | 38.85 | >= 25 | dB | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=2.0 | 0.0006196 | 0.0581 | 0.1744 | <= 2 | % | extracted core | met |
+| output_accuracy | 5 corners, 16 samples, vdd=3.6 | 0.000424 | 0.05781 | 0.1737 | <= 2 | % | extracted core | met |
+| quiescent_current | tt | 88.88 | 88.88 | 88.88 | <= 100 | uA | extracted core | met |
+| model_agreement | tt | 9.07 | 9.07 | 9.07 | <= 15 | % | model, fitted from the extracted core | met |
 | logic_bench | one run | 0 | 0 | 0 | <= 0 | checks | RTL | met |
 | logic_reset | one run | 0 | 0 | 0 | <= 0 | outputs | RTL | met |
 | logic_setup_slack | one run | 19.53 | 19.53 | 19.53 | >= 0 | ns | routed register | met |
 | logic_hold_slack | one run | 0.104 | 0.104 | 0.104 | >= 0 | ns | routed register | met |
 | logic_route | one run | 0 | 0 | 0 | <= 0 | violations | routed register | met |
-| output_peaking | 5 corners, iload=0 | 0.9349 | 1.063 | 1.194 | <= 1.3 | ratio | extracted core | met |
+| output_peaking | 5 corners, iload=0 | 0.9348 | 1.063 | 1.194 | <= 1.3 | ratio | extracted core | met |
 | output_peaking | 5 corners, iload=0.0001 | 0.9068 | 0.9987 | 1.111 | <= 1.3 | ratio | extracted core | met |
 | output_peaking | 5 corners, iload=0.005 | 0.9959 | 1.108 | 1.238 | <= 1.3 | ratio | extracted core | met |
-| compensation_phase_agreement | 5 corners | 0.9199 | 1.112 | 1.373 | <= 10 | deg | schematic | met |
-| compensation_ugf_agreement | 5 corners | 0.4455 | 0.5411 | 0.6546 | <= 20 | % | schematic | met |
+| phase_margin_mismatch | tt, 16 samples, iload=0.0001 | 70.73 | 71.09 | 71.36 | >= 50 | deg | extracted core | met |
+| phase_margin_mismatch | tt, 16 samples, iload=0.005 | 72.03 | 72.35 | 72.61 | >= 50 | deg | extracted core | met |
+| compensation_phase_agreement | 5 corners | 0.9199 | 1.11 | 1.373 | <= 10 | deg | schematic | met |
+| compensation_ugf_agreement | 5 corners | 0.4456 | 0.5384 | 0.6545 | <= 20 | % | schematic | met |
 | compensation_damping | 5 corners | 0.5388 | 0.5491 | 0.578 | >= 0.5 | ratio | schematic | met |
 | full_chip_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | extracted core | met |
+| full_chip_pass | 5 corners | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
+| full_chip_pass_guard | 5 corners | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
+| full_chip_unpowered | 5 corners | 0 | 0 | 0 | <= 0 | checks | extracted core | met |
+| full_chip_unpowered_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | extracted core | met |
 | register_cosim | 5 corners | 0 | 0 | 0 | <= 0 | checks | RTL in d_cosim | met |
 | power_up_overshoot | 5 corners, ramp=1e-06 | 1.201 | 1.204 | 1.206 | <= 1.32 | V | extracted core | met |
 | power_up_overshoot | 5 corners, ramp=0.0001 | 1.201 | 1.202 | 1.202 | <= 1.32 | V | extracted core | met |
@@ -45,61 +51,73 @@ KHOLDO is a 1.2 V capless low-noise LDO on IHP SG13G2. Its datasheet is [doc/dat
 | level_shifter_low_dvdd_high_vin | slow_cold, vdd=3.6 | 0 |  | 0 | <= 0 | checks | schematic | met |
 | mode_logic | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
 | test_switches | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
-| line_step_low | 5 corners, edge=5e-06, iload=0 | 1.156 | 1.165 | 1.173 | >= 1.08 | V | extracted core | met |
+| line_step_low | 5 corners, edge=5e-06, iload=0 | 1.156 | 1.165 | 1.172 | >= 1.08 | V | extracted core | met |
 | line_step_low | 5 corners, edge=5e-06, iload=0.005 | 1.161 | 1.169 | 1.176 | >= 1.08 | V | extracted core | met |
-| line_step_low | 5 corners, edge=2e-06, iload=0 | 1.107 | 1.125 | 1.139 | >= 1.08 | V | extracted core | met |
-| line_step_low | 5 corners, edge=2e-06, iload=0.005 | 1.114 | 1.131 | 1.145 | >= 1.08 | V | extracted core | met |
-| line_step_high | 5 corners, edge=5e-06, iload=0 | 1.228 | 1.235 | 1.244 | <= 1.32 | V | extracted core | met |
-| line_step_high | 5 corners, edge=5e-06, iload=0.005 | 1.224 | 1.231 | 1.238 | <= 1.32 | V | extracted core | met |
-| line_step_high | 5 corners, edge=2e-06, iload=0 | 1.264 | 1.279 | 1.298 | <= 1.32 | V | extracted core | met |
-| line_step_high | 5 corners, edge=2e-06, iload=0.005 | 1.257 | 1.27 | 1.287 | <= 1.32 | V | extracted core | met |
+| line_step_low | 5 corners, edge=2e-06, iload=0 | 1.106 | 1.124 | 1.139 | >= 1.08 | V | extracted core | met |
+| line_step_low | 5 corners, edge=2e-06, iload=0.005 | 1.112 | 1.13 | 1.144 | >= 1.08 | V | extracted core | met |
+| line_step_high | 5 corners, edge=5e-06, iload=0 | 1.228 | 1.236 | 1.244 | <= 1.32 | V | extracted core | met |
+| line_step_high | 5 corners, edge=5e-06, iload=0.005 | 1.225 | 1.231 | 1.239 | <= 1.32 | V | extracted core | met |
+| line_step_high | 5 corners, edge=2e-06, iload=0 | 1.264 | 1.28 | 1.298 | <= 1.32 | V | extracted core | met |
+| line_step_high | 5 corners, edge=2e-06, iload=0.005 | 1.257 | 1.271 | 1.288 | <= 1.32 | V | extracted core | met |
 | line_step_low_1us | 5 corners, edge=1e-06, iload=0 | 1.044 | 1.07 | 1.093 | >= 1.08 | V | extracted core | missed |
-| line_step_low_1us | 5 corners, edge=1e-06, iload=0.005 | 1.06 | 1.086 | 1.107 | >= 1.08 | V | extracted core | missed |
-| line_step_high_1us | 5 corners, edge=1e-06, iload=0 | 1.313 | 1.339 | 1.37 | <= 1.32 | V | extracted core | missed |
-| line_step_high_1us | 5 corners, edge=1e-06, iload=0.005 | 1.302 | 1.325 | 1.354 | <= 1.32 | V | extracted core | missed |
+| line_step_low_1us | 5 corners, edge=1e-06, iload=0.005 | 1.058 | 1.084 | 1.106 | >= 1.08 | V | extracted core | missed |
+| line_step_high_1us | 5 corners, edge=1e-06, iload=0 | 1.314 | 1.34 | 1.371 | <= 1.32 | V | extracted core | missed |
+| line_step_high_1us | 5 corners, edge=1e-06, iload=0.005 | 1.303 | 1.326 | 1.355 | <= 1.32 | V | extracted core | missed |
 | short_circuit_limit_low | 5 corners | 11.36 | 14.43 | 19.26 | >= 10 | mA | extracted core | met |
 | short_circuit_limit_high | 5 corners | 11.36 | 14.43 | 19.26 | <= 30 | mA | extracted core | met |
-| short_circuit_release_overshoot | 5 corners | 1.2 | 1.202 | 1.204 | <= 1.32 | V | extracted core | met |
-| short_circuit_release_settling | 5 corners | 1.315 | 2.015 | 2.804 | <= 20 | us | extracted core | met |
+| short_circuit_release_overshoot | 5 corners | 1.201 | 1.203 | 1.205 | <= 1.32 | V | extracted core | met |
+| short_circuit_release_settling | 5 corners | 1.282 | 1.976 | 2.801 | <= 20 | us | extracted core | met |
 | overload_release_overshoot | 5 corners, edge=1e-06, rover=50 | 1.203 | 1.203 | 1.23 | <= 1.32 | V | extracted core | met |
 | overload_release_overshoot | 5 corners, edge=1e-06, rover=100 | 1.201 | 1.214 | 1.223 | <= 1.32 | V | extracted core | met |
-| overload_release_settling | 5 corners, edge=1e-06, rover=50 | 1.575 | 1.841 | 2.208 | <= 20 | us | extracted core | met |
-| overload_release_settling | 5 corners, edge=1e-06, rover=100 | 1.52 | 1.782 | 2.132 | <= 20 | us | extracted core | met |
-| overload_release_overshoot_fast | 5 corners, edge=1e-07, rover=50 | 1.207 | 1.212 | 1.216 | <= 1.32 | V | extracted core | met |
+| overload_release_settling | 5 corners, edge=1e-06, rover=50 | 1.584 | 1.844 | 2.18 | <= 20 | us | extracted core | met |
+| overload_release_settling | 5 corners, edge=1e-06, rover=100 | 1.529 | 1.776 | 2.105 | <= 20 | us | extracted core | met |
+| overload_release_overshoot_fast | 5 corners, edge=1e-07, rover=50 | 1.207 | 1.213 | 1.217 | <= 1.32 | V | extracted core | met |
 | overload_release_overshoot_fast | 5 corners, edge=1e-07, rover=100 | 1.205 | 1.254 | 1.365 | <= 1.32 | V | extracted core | missed |
-| overload_release_settling_fast | 5 corners, edge=1e-07, rover=50 | 0.9819 | 1.279 | 2.531 | <= 20 | us | extracted core | met |
-| overload_release_settling_fast | 5 corners, edge=1e-07, rover=100 | 0.8129 | 1.098 | 1.467 | <= 20 | us | extracted core | met |
+| overload_release_settling_fast | 5 corners, edge=1e-07, rover=50 | 0.9757 | 1.716 | 2.544 | <= 20 | us | extracted core | met |
+| overload_release_settling_fast | 5 corners, edge=1e-07, rover=100 | 0.8285 | 1.06 | 1.427 | <= 20 | us | extracted core | met |
 | load_release_overshoot | 5 corners, edge=1e-07, iload=0, rover=150 | 1.492 | 1.546 | 1.626 | <= 1.32 | V | extracted core | missed |
-| load_release_settling | 5 corners, edge=1e-07, iload=0, rover=150 | 1.321 | 1.87 | 2.647 | <= 20 | us | extracted core | met |
-| limit_loop_overshoot | 5 corners | 0.8003 | 0.8003 | 2.975 | <= 25 | % | extracted core | met |
+| load_release_settling | 5 corners, edge=1e-07, iload=0, rover=150 | 1.303 | 1.88 | 2.653 | <= 20 | us | extracted core | met |
+| limit_loop_overshoot | 5 corners | 0.7906 | 0.7906 | 2.968 | <= 25 | % | extracted core | met |
 | limit_loop_ring_lobes | 5 corners | 0 | 0 | 0 | <= 1 | lobes | extracted core | met |
-| model_undershoot | 5 corners | 73.13 | 96.86 | 130.3 | <= 250 | mV | model, fitted from the extracted core | met |
+| model_undershoot | 5 corners | 73.06 | 97.39 | 130.7 | <= 250 | mV | model, fitted from the extracted core | met |
 | model_phase_margin | 5 corners | 71.81 | 72.6 | 72.96 | >= 50 | deg | model, fitted from the extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.8, iload=0 | 1.242 | 1.25 | 1.259 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.8, iload=0.005 | 1.227 | 1.231 | 1.237 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.5, iload=0 | 1.246 | 1.253 | 1.262 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.5, iload=0.005 | 1.229 | 1.234 | 1.239 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.0, iload=0 | 1.25 | 1.257 | 1.266 | <= 1.32 | V | extracted core | met |
-| brown_out_overshoot | 5 corners, dip=1.0, iload=0.005 | 1.232 | 1.237 | 1.243 | <= 1.32 | V | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.8, iload=0 | 4.449 | 7.514 | 11.23 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.8, iload=0.005 | 4.494 | 7.558 | 11.29 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.5, iload=0 | 4.633 | 7.693 | 11.4 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.5, iload=0.005 | 4.68 | 7.735 | 11.46 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.0, iload=0 | 4.853 | 7.914 | 11.61 | <= 20 | us | extracted core | met |
-| brown_out_settling | 5 corners, dip=1.0, iload=0.005 | 4.899 | 7.955 | 11.67 | <= 20 | us | extracted core | met |
-| lockout_rising | 5 corners | 1.912 | 1.915 | 1.919 | <= 1.95 | V | schematic | met |
-| lockout_hysteresis | 5 corners | 0.05541 | 0.06057 | 0.0692 | >= 0.05 | V | schematic | met |
-| lockout_pass_level_low | 5 corners | 1.389 | 1.391 | 1.393 | >= 1.35 | V | schematic | met |
-| lockout_pass_level_high | 5 corners | 1.408 | 1.411 | 1.415 | <= 1.5 | V | schematic | met |
+| brown_out_overshoot | 5 corners, dip=1.8, iload=0 | 1.242 | 1.249 | 1.258 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.8, iload=0.005 | 1.226 | 1.231 | 1.236 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.5, iload=0 | 1.245 | 1.252 | 1.261 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.5, iload=0.005 | 1.228 | 1.233 | 1.238 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.0, iload=0 | 1.249 | 1.256 | 1.265 | <= 1.32 | V | extracted core | met |
+| brown_out_overshoot | 5 corners, dip=1.0, iload=0.005 | 1.231 | 1.236 | 1.241 | <= 1.32 | V | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.8, iload=0 | 4.408 | 7.477 | 11.2 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.8, iload=0.005 | 4.448 | 7.521 | 11.24 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.5, iload=0 | 4.587 | 7.647 | 11.37 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.5, iload=0.005 | 4.629 | 7.721 | 11.41 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.0, iload=0 | 4.804 | 7.866 | 11.58 | <= 20 | us | extracted core | met |
+| brown_out_settling | 5 corners, dip=1.0, iload=0.005 | 4.892 | 7.889 | 11.61 | <= 20 | us | extracted core | met |
+| lockout_rising | 5 corners, 16 samples | 1.884 | 1.908 | 1.93 | <= 1.95 | V | schematic | met |
+| lockout_hysteresis | 5 corners, 16 samples | 0.05355 | 0.06067 | 0.07163 | >= 0.05 | V | schematic | met |
+| lockout_pass_level_low | 5 corners, 16 samples | 1.394 | 1.414 | 1.432 | >= 1.35 | V | schematic | met |
+| lockout_pass_level_high | 5 corners, 16 samples | 1.408 | 1.433 | 1.458 | <= 1.5 | V | schematic | met |
+| lockout_sweep_edges | 5 corners, 16 samples | 0 | 0 | 0 | <= 0 | checks | schematic | met |
 | lockout_held_levels | 5 corners | 0 | 0 | 0 | <= 0 | checks | schematic | met |
-| quiescent_current_90ua | tt | 88.9 | 88.9 | 88.9 | <= 90 | uA | extracted core | met |
-| quiescent_current_80ua | tt | 88.9 | 88.9 | 88.9 | <= 80 | uA | extracted core | missed |
+| quiescent_current_90ua | tt | 88.88 | 88.88 | 88.88 | <= 90 | uA | extracted core | met |
+| quiescent_current_80ua | tt | 88.88 | 88.88 | 88.88 | <= 80 | uA | extracted core | missed |
 | output_noise_25uvrms | 4 corners | 19.24 | 20.04 | 24.46 | <= 25 | uVrms | extracted core | met |
 <!-- end of characteristics -->
 
 The table comes from `signoff run signoff/kholdo.toml` on this revision, which ends with SIGNOFF PASS, and is written into this file and the datasheet by `make datasheet`. Minimum and maximum are over the corners that each row runs at, and typical is tt. The simulated column is read from each run folder's netlist: "extracted core" means that kholdo_core was its extracted layout (capacitance only) and every other block its leaf schematic with the kit's junction areas and estimated wire loads, and "schematic" that no block was extracted. Signoff's own table marks the regulator's rows "met on the schematic" because the other blocks are schematic. The model rows compare the Verilog-A model, fitted from the extracted core with its ports held, with the transistors.
 
-The drawn core's own configuration, `signoff run signoff/kholdo_core.toml`, also ends with SIGNOFF PASS: DRC, LVS, extraction and its load step. Both verdicts and every figure in the table come from one `.ci/run` of this revision on a fresh clone, which also passed 446 tcltests and took 16 minutes on 8 cores. The five planted faults are caught in that run: the soft start's timing capacitor tied straight to vin fails `line_step_low`, the bias resistor drawn twice as long fails `undershoot`, Cm2 dropped onto the v1 track in the layout script fails LVS, a key bit flipped in the register fails `logic_bench`, and the register's mode code left out of reset fails `logic_reset`. Stretch rows are printed and gate nothing. Those missed in that run are the 80 uA current (88.90 uA), the 1 us line edges (1.044 to 1.370 V), the overload and the 8 mA load removed in 100 ns. What is not built yet is listed in `signoff/pending`, which CI prints: the drawn blocks other than the core and their configuration, the macro, the model's noise and supply views and the datasheet's user parameters.
+The drawn core's own configuration, `signoff run signoff/kholdo_core.toml`, also ends with SIGNOFF PASS: DRC, LVS, extraction and its load step (81.98 to 142.49 mV). Both verdicts and every figure in the table come from one `.ci/run` of this revision on a fresh clone with an empty HOME, which also passed 477 tcltests and took 11 min 19 s on 8 cores, more than the 10 minutes set for it (see `signoff/pending`). Stretch rows are printed and gate nothing. Those missed in that run are the 80 uA current (88.88 uA), the 1 us line edges (1.044 to 1.371 V), the overload removed in 100 ns (up to 1.365 V) and the 8 mA load removed in 100 ns (1.492 to 1.626 V). What is not built yet is listed in `signoff/pending`, which CI prints: the drawn blocks other than the core and their configuration, the macro, the model's noise and supply views and the datasheet's user parameters.
+
+The six planted faults, each a patch that the fault run applies to a copy, are caught in that run:
+
+| fault | slip | caught by |
+|---|---|---|
+| `soft_start_cap_to_vin` | the soft start's timing capacitor tied straight to vin | `line_step_low` |
+| `bias_resistor_doubled` | the bias resistor drawn twice as long, so the current limit falls under 5 mA | `undershoot` |
+| `divider_lockout_units` | the feedback divider drawn with the lockout's rhigh unit, so the tap's pole comes down near the crossover | `model_phase_margin` |
+| `cm2_to_v1_layout` | Cm2 dropped onto the v1 track in the core's layout script | LVS of the drawn core |
+| `key_bit_flipped` | a key bit flipped in the register | `logic_bench` |
+| `mode_code_not_reset` | the register's mode code left out of reset | `logic_reset` |
 
 Quiescent current by block at tt, from the quiescent bench of the same run (extracted core, the other blocks as schematics):
 
@@ -108,10 +126,10 @@ Quiescent current by block at tt, from the quiescent bench of the same run (extr
 | pass device into vout (divider and feed-forward) | 49.42 uA |
 | core (input tail, gain stage) | 32.59 uA |
 | bias | 4.20 uA |
-| lockout | 1.77 uA |
+| lockout | 1.76 uA |
 | sense finger and current limit | 0.67 uA |
 | v1 floor, slew boost and the other blocks | 0.25 uA |
-| total | 88.90 uA |
+| total | 88.88 uA |
 
 ## Design
 
@@ -185,7 +203,7 @@ Pass on puts vin on vout, so the mode logic admits it only while vin is under th
 - The v1 floor (`kholdo_v1_floor`) keeps the first stage from winding up while the current limit holds the output. An NMOS follower holds v1 0.06 to 0.12 V under its working level, with its gate set by a diode stack of one follower finger on a replica of the gain-stage input, so the floor follows the gain stage over the corners. The follower's drain is fed by a mirror of the current limit's excess, so the floor draws nothing until the limit acts, and it is turned off while v1_low ties v1 to vss. Its replica stack draws 0.2 uA from a tenth of a bias unit. With v1 at the floor the gain stage still sources some current onto v2, which lowers the current limit by about 9%.
 - The slew boost (`kholdo_slew_boost`) pulls v2 down while vin falls, so the pass device's gate follows an edge of 2 us, which the gain stage's 8 uA sink alone cannot do. An 11 pF capacitor from vin drives the source of a common-gate NMOS on v2. Its gate sits on a replica diode stack fed with about 10 nA, so it rests at about 40 nA, which a PMOS copy returns to v2, and conducts as soon as vin starts to fall. A diode on the coupled node takes the capacitor's current while vin rises and returns the node to rest, and a switch holds it at vss in power down. The block adds about 0.1 uA to the quiescent current at tt.
 - The mode logic drives two signals: off takes the bias down (en low or power down), and hold, which also follows the lockout, drives the switches' v2-to-vin device, v1 to vss and the soft start.
-- kholdo_core is drawn by `layout/kholdo_core.tcl` in Magic with the kit's device procedures and explicit wires (196 um by 277.5 um, 92 devices with dummies), and every row of `signoff/kholdo.toml` simulates its extracted netlist. The input pair is a crossed common centroid in its own well, the load mirror is interdigitated, and Cm1 and Cm2 are 25 and 7 MIM units of 30 um with the bottom plate on vout. `signoff/kholdo_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the undershoot row). Our own script in `rules/` measures LU.b and the wide-metal spacing rules on the GDS.
+- kholdo_core is drawn by `layout/kholdo_core.tcl` in Magic with the kit's device procedures and explicit wires (196 um by 277.5 um), and every row of `signoff/kholdo.toml` simulates its extracted netlist. The input pair is a crossed common centroid in its own well, the load mirror is interdigitated, and Cm1 and Cm2 are 25 and 7 MIM units of 30 um with the bottom plate on vout. `signoff/kholdo_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the undershoot row). Our own script in `rules/` measures LU.b and the wide-metal spacing rules on the GDS.
 
 ![kholdo_core layout](doc/kholdo_core_layout.png)
 - The Verilog-A model in `model/` is fitted at each corner by the model bench from runs of the blocks alone: the input stage, gain stage and feed-forward device inside the extracted core with its ports held, the pass device from 0.05 to 6 mA at the corner's vin, the divider and the compensation branches by small-signal runs. It then runs the load step against the transistors with the extracted core. `make model-record` runs a 1 ms load profile on it (`doc/model_record.md`).

@@ -266,3 +266,9 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - Failed: with the tests and the configurations run side by side by `make -k -j4`, the register's flow stopped with "No rule to make target 2_1_floorplan.sdc" (clean-clone `.ci/run`), so the three flow rows gave no value.
 - Cause: the flow's own make inherited the outer make's job server and flags, and ran its stages out of order.
 - Fix: the flow script clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow's make. The flow then passed under `make -j4` (19.53 ns of setup slack).
+
+## CI over ten minutes
+- Failed: a clean clone ran `.ci/run` in 11 min 19 s on 8 cores against the 10 minutes asked, with SIGNOFF PASS on both configurations. The models configuration's rows took 552 s and its faults 121 s (run folder times of that run: accuracy 885 s of CPU over its 160 runs, the four full-chip benches about 1,040 s, brown-out 326 s, mode logic 282 s, overload 270 s).
+- Tried, in order: the full-chip sequence split into four benches with the register clocked only during frames, which ended the single long run but saved little CPU, since the time goes into the mode changes and start-ups rather than the clock; the accuracy rows read from the operating point (about 0.7 s a run instead of 6.5 s), dropped again when two of its 160 operating points failed; larger time steps in six benches (no figure moved by more than 0.4 mV) and the tests beside the configurations.
+- Cause: the runs are bound by about 70 minutes of CPU in all, not by one long run, and the faults run after the rows, led by the divider fault's five model benches two at a time.
+- Open in `signoff/pending` as `ci_time`.
