@@ -14,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematic/*.sch)
 NETLISTS := $(patsubst schematic/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl stimulus test tcltest signoff $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%) clean
+.PHONY: all netlists rtl stimulus test tcltest signoff clean
 
 all: netlists rtl stimulus metered layout model
 
@@ -117,15 +117,18 @@ rules: $(BUILD)/layout/kholdo_core.gds
 # With make -k -j the tests, the rule script and every configuration run side by side, and each
 # configuration runs whole even after another fails.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_TARGETS := $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(SIGNOFF_TARGETS)
 
 test: all tcltest rules signoff
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
+signoff: $(SIGNOFF_TARGETS)
 
-signoff-%: all
+# A static pattern rule, since make looks up no implicit rule for a phony target
+$(SIGNOFF_TARGETS): signoff-%: all
 	signoff run signoff/$*.toml
 
 # CROSSINGS
