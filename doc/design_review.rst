@@ -13,8 +13,8 @@ the model's planted fault added case L5. The signed-off regulator was then
 driven through supply edges, mode changes and faults (P1 to P11), and the
 plan's new parts were read once more (Q1 to Q5). The protected regulator was
 reviewed in the same way (S1 to S12) and its revised plan read once more (T1 to
-T8). A row whose repair comes with later work names its entry in
-``signoff/pending``.
+T8). Power-up ramps faster than the datasheet named added U1. A row whose
+repair comes with later work names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +131,10 @@ T8). A row whose repair comes with later work names its entry in
      - A 1 us vin ramp with dvdd at 0 V lifts vout to 0.19 V, because v2 lags
        vin behind Cm2 and the pass device conducts.
      - serious
-     - Output discharge switch, on while off is asserted.
-     - full-chip check ``ramp_fast_vout_v``
+     - Output discharge switch, on while off is asserted. It does not cover
+       a cold 1 us ramp, with vin from 0 V and v2 discharged, in which vout
+       still rises above 0.1 V for a few hundred nanoseconds.
+     - full-chip check ``ramp_fast_vout_v``, after 10 us at 0 V
    * - C4
      - A feed-forward stage of 19 uA left the no-load output peaking at 1.52
        at fast_hot.
@@ -570,3 +572,9 @@ T8). A row whose repair comes with later work names its entry in
        bench now prints, and the repairs add 0.2 uA (v1 floor) and about
        0.1 uA (slew boost).
      - ``quiescent_current_90ua``; the quiescent bench's current by block
+   * - U1
+     - A vin rise from 0 V under 1 us, unloaded at 3.6 V, lifts vout above
+       1.32 V for a few hundred nanoseconds.
+     - minor
+     - The datasheet sets a 1 us minimum vin rise time.
+     - ``power_up_overshoot`` at 1 us
